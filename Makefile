@@ -4,7 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/pvtmon.toml
 
-.PHONY: all rtl sim test sweep nodeset cmpdelay rampload clean
+.PHONY: all rtl sim test sweep nodeset cmpdelay rampload margins clean
 
 all: rtl
 
@@ -19,7 +19,7 @@ $(BUILD)/rtl/pvtmon_cosim.vvp: $(RTL_SOURCES)
 
 # Whole channel at typical
 sim: rtl
-	signoff sim $(CONFIG) channel --corner tt
+	signoff sim $(CONFIG) channel --corner tt --samples 0
 
 # Mirror cascode bias sweep, results in doc/
 sweep:
@@ -35,6 +35,10 @@ cmpdelay:
 
 rampload:
 	python3 scripts/run_deck.py benches/rampload.sp
+
+# Saturation margins of the sinks on the schematic at the three corners
+margins:
+	python3 scripts/run_deck.py benches/margins.sp
 
 # What CI runs
 test: all
