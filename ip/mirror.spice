@@ -24,14 +24,4 @@ XC1 vdd isense cap_cmim w=18u l=18u
 XC2 vdd ibm cap_cmim w=26u l=26u
 * 1 pF
 
-* Wire estimates
-C1 isense vss 5f
-* wire estimate
-C2 ibm vss 3f
-* wire estimate
-C3 y vss 2f
-* wire estimate
-C4 x vss 2f
-* wire estimate
-
 .ends mirror

@@ -1,5 +1,7 @@
 * Process replicas
 
+.include replica_core.spice
+
 .subckt replica isense vref gp sel_n sel_p ibr vdd vss
 
 * Ground-referenced cascode line
@@ -20,25 +22,8 @@ XRP vdd rp vss rppd w=0.5u l=712u b=0
 XMPB vcp vcp rp vdd sg13_lv_pmos w=6u l=2u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 * diode, W/L scaled from XMPC by the current ratio
 
-* NMOS replica
-XMNS dn vref vss vss sg13_lv_nmos w=1u l=14u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* VGS = vref, 1.95 uA at tt, 1.75 uA at ss_cold, 1.97 uA at ff_hot
-XMNC cn ibr dn vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* cascode, twice XMB for equal VGS at twice the current
-
-* PMOS replica
-XMPS dp gp vdd vdd sg13_lv_pmos w=5.3u l=10u ad=1.6p as=1.6p pd=11.2u ps=11.2u
-* VSG = vref, 1.47, 0.93 and 2.21 uA at tt, ss_cold, ff_hot, centred in the 0.85..2.4 uA window
-XMPC fd vcp dp vdd sg13_lv_pmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-* cascode, wide for low VSD(sat)
-
-* Fold of the PMOS current
-XMF1 fd fd vss vss sg13_lv_nmos w=2u l=10u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* long L, diode VDS close to the sink VDS
-XMF2 fs fd vss vss sg13_lv_nmos w=2u l=10u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* matches XMF1
-XMFC cp ibr fs vss sg13_lv_nmos w=3u l=4u ad=0.9p as=0.9p pd=6.6u ps=6.6u
-* cascode, W/L scaled from XMB by the current ratio
+* Sense devices, cascodes and fold
+Xcore cn cp vref gp vcp ibr vdd vss replica_core
 
 * Local complements of the selects
 * minimum inverters, no static current
@@ -67,15 +52,7 @@ C3 vcp vss 2f
 * wire estimate
 C4 rp vss 1f
 * wire estimate
-C5 dn vss 1f
-* wire estimate
 C6 cn vss 2f
-* wire estimate
-C7 dp vss 1f
-* wire estimate
-C8 fd vss 2f
-* wire estimate
-C9 fs vss 1f
 * wire estimate
 C10 cp vss 2f
 * wire estimate

@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+# Replica core layout
+
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import devices  # noqa: E402
+from devices import Column, label  # noqa: E402
+
+PORTS = ["cn", "cp", "vref", "gp", "vcp", "ibr", "vdd", "vss"]
+
+
+def build():
+    library = gdstk.Library("replica_core")
+    cell = library.new_cell("replica_core")
+    column = Column(library, cell)
+
+    # NMOS replica XMNS and its cascode XMNC
+    start = column.y
+    column.transistor("nmos", 1, 14, "vss", "vss", "vss")
+    column.transistor("nmos", 1, 14, "vss", "dn", "vref")
+    column.transistor("nmos", 1, 14, "vss", "vss", "vss")
+    column.transistor("nmos", 4, 4, "dn", "cn", "ibr")
+
+    # Fold pair XMF1 and XMF2 in the order ABBA, then the fold cascode XMFC
+    column.transistor("nmos", 1, 10, "vss", "vss", "vss")
+    for name in "ABBA":
+        column.transistor("nmos", 1, 10, "vss", "fd" if name == "A" else "fs", "fd")
+    column.transistor("nmos", 1, 10, "vss", "vss", "vss")
+    column.transistor("nmos", 3, 4, "fs", "cp", "ibr")
+    column.strip("ptap1", "vss", start)
+
+    # PMOS replica XMPS and its cascode XMPC, in a well clear of the NMOS
+    column.y += 2.5
+    start = column.y
+    column.transistor("pmos", 5.3, 10, "vdd", "vdd", "vdd")
+    column.transistor("pmos", 5.3, 10, "vdd", "dp", "gp")
+    column.transistor("pmos", 5.3, 10, "vdd", "vdd", "vdd")
+    column.transistor("pmos", 8, 2, "dp", "fd", "vcp")
+    column.strip("ntap1", "vdd", start)
+
+    tracks = column.tracks(["vss", "vdd", "vref", "gp", "vcp", "ibr", "dn", "fs", "fd", "dp",
+                            "cn", "cp"])
+    column.finish()
+    for net in PORTS:
+        low, high = column.spans[net]
+        label(cell, net, tracks[net], (low + high) / 2)
+    return library, cell
+
+
+def main():
+    library, cell = build()
+    devices.BUILD.mkdir(parents=True, exist_ok=True)
+    path = devices.BUILD / "replica_core.gds"
+    library.write_gds(str(path))
+    print(f"replica_core: wrote {path}")
+    if "--picture" in sys.argv:
+        devices.picture(library, cell, devices.ROOT / "doc" / "replica_core_layout.png")
+
+
+if __name__ == "__main__":
+    main()
