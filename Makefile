@@ -4,7 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/pvtmon.toml
 
-.PHONY: all rtl sim test sweep nodeset cmpdelay rampload margins clean
+.PHONY: all rtl layout sim test sweep nodeset cmpdelay rampload margins clean
 
 all: rtl
 
@@ -16,6 +16,11 @@ rtl: $(BUILD)/rtl/pvtmon_cosim.vvp
 $(BUILD)/rtl/pvtmon_cosim.vvp: $(RTL_SOURCES)
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ -s pvtmon_cosim $(RTL_SOURCES)
+
+# Drawn mirror and replica core, GDS in build/layout/
+layout:
+	python3 layout/mirror.py
+	python3 layout/replica_core.py
 
 # Whole channel at typical
 sim: rtl
@@ -39,6 +44,10 @@ rampload:
 # Saturation margins of the sinks on the schematic at the three corners
 margins:
 	python3 scripts/run_deck.py benches/margins.sp
+
+# Codes at 100, 200 and 400 settle cycles at ss_cold and ff_hot, table in doc/
+settle:
+	python3 scripts/settle_cycles.py
 
 # What CI runs
 test: all

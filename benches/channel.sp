@@ -16,9 +16,10 @@ EmergePVTMonitor channel, one frame of N, P and T conversions
 .csparam fclk={fclk}
 
 * Operating-point guesses of this corner, since Newton does not converge from zero
-.if (vdd < 1.17)
+* Pick them by the kit's process parameter, since .if cannot read the temperature
+.if (sg13g2_lv_nmos_ctl < 1.0)
 .include $ROOT/benches/nodeset/idle_ss_cold.nodeset
-.elseif (vdd > 1.26)
+.elseif (sg13g2_lv_nmos_ctl > 1.3)
 .include $ROOT/benches/nodeset/idle_ff_hot.nodeset
 .else
 .include $ROOT/benches/nodeset/idle_tt.nodeset
@@ -79,7 +80,7 @@ let slot = 0
 foreach name n p t
   let edge = slot + 1
   let t_az = -1
-  meas tran t_az WHEN v(az)=$&half FALL=$&edge
+  meas tran t_az WHEN v(az)=$&half FALL=$&edge TD=$&t_start
   if t_az < 0
     echo "channel failed: no auto-zero end in conversion $name"
     let failed = 1

@@ -12,9 +12,10 @@ Saturation margins of the sinks and cascodes, schematic
 .include $ROOT/benches/pvtmon_ramp.inc
 
 * Operating-point guesses of this corner for the three channels
-.if (vdd < 1.17)
+* Pick them by the kit's process parameter, since .if cannot read the temperature
+.if (sg13g2_lv_nmos_ctl < 1.0)
 .include $ROOT/benches/nodeset/psrr_ss_cold.nodeset
-.elseif (vdd > 1.26)
+.elseif (sg13g2_lv_nmos_ctl > 1.3)
 .include $ROOT/benches/nodeset/psrr_ff_hot.nodeset
 .else
 .include $ROOT/benches/nodeset/psrr_tt.nodeset

@@ -5,7 +5,7 @@ PTAT core and its loop op-amp over mismatch
 Vdd vdd 0 {vdd}
 
 * Wire the core and its amplifier as in the channel
-Xcore va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vdd 0 ptat_core
+Xcore va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgc vdd 0 ptat_core
 Xop1 vb va vg ibo1 vdd 0 opamp_ptat
 
 * Load the bias outputs as in the start-up bench

@@ -1,6 +1,8 @@
 * PTAT current core
 
-.subckt ptat_core va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vdd vss
+.subckt ptat_core va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgcs vdd vss
+* The regulating amplifier's output (vgc) and the sink cascode gate (vgcs) are separate
+* ports, so that the stability bench can break that loop in place.  The channel joins them.
 
 * Force equal branch currents
 XMPA sa vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -38,7 +40,7 @@ XMNF nfs nf vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * Sink the temperature current
 XMNS ts nf vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * matches XMNF
-XMNSC td vgc ts vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMNSC td vgcs ts vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * holds XMNS drain off isense
 XMNT1 isense sel_t td vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * switch, L for low leakage
@@ -64,6 +66,8 @@ XMNO1 od od vss vss sg13_lv_nmos w=0.5u l=16u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * load, narrow and long so od sits near vgc
 XMNO2 vgc od vss vss sg13_lv_nmos w=0.5u l=16u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 * matches XMNO1
+XCR vgc vss cap_cmim w=26u l=26u
+* 1 pF, dominant pole well below the od mirror pole
 
 * Source the block biases
 * The amplifier's own bias copy takes vg through a low-pass filter.  Unfiltered, its

@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module pvtmon_cosim (
+module pvtmon_cosim #(
+    parameter int SETTLE_CYCLES = 400
+) (
     input  logic [9:0]  din,
     output logic [19:0] dout
 );
@@ -16,7 +18,7 @@ module pvtmon_cosim (
 
     assign {clk, rst_n, start, mode, read_sel, code_sel, cmp} = din;
 
-    pvtmon_seq sequencer (.*);
+    pvtmon_seq #(.SETTLE_CYCLES(SETTLE_CYCLES)) sequencer (.*);
 
     // Show one code at a time because the ivlng bridge fails beyond 32 outputs
     always_comb begin
