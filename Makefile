@@ -4,7 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/pvtmon.toml
 
-.PHONY: all rtl layout sim test sweep nodeset cmpdelay rampload margins clean
+.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait clean
 
 all: rtl
 
@@ -21,6 +21,10 @@ $(BUILD)/rtl/pvtmon_cosim.vvp: $(RTL_SOURCES)
 layout:
 	python3 layout/mirror.py
 	python3 layout/replica_core.py
+
+# Latch-up and wide-line space on the drawn blocks
+rules: layout
+	python3 layout/rules.py $(BUILD)/layout/mirror.gds $(BUILD)/layout/replica_core.gds
 
 # Whole channel at typical
 sim: rtl
@@ -48,6 +52,14 @@ margins:
 # Codes at 100, 200 and 400 settle cycles at ss_cold and ff_hot, table in doc/
 settle:
 	python3 scripts/settle_cycles.py
+
+# Block benches at the crossings of the ranges, table in doc/
+crossings: rtl
+	python3 scripts/crossings.py
+
+# Force-mode settling from a test pin at 0 V, at ss_cold and ff_hot
+pinwait:
+	signoff sim benches/outside.toml pin_wait --corner ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/pinwait
 
 # What CI runs
 test: all

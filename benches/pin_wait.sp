@@ -54,13 +54,18 @@ X100 vdd 0 vref pin100 low low low high high tb_force low cmp100 pvtmon
 .control
 set noaskquit
 op
+
+* Keep the force-gate device currents, which a transient does not save by itself
+foreach cap 15 50 100
+  save v(pin{$cap}) @n.x{$cap}.xtb.xmfn2.nsg13_lv_nmos[ids] @n.x{$cap}.xtb.xmfp2.nsg13_lv_pmos[ids]
+end
 tran 20n $&t_stop 0 50n
 echo "pin_wait: pins released at 0 V, 1 uA forced, wait counted from force mode to start"
 
 * Take the force-gate current into isense of each channel and its final value
 set failed = 0
 foreach cap 15 50 100
-  let i_gate = @n.x$cap.xtb.xmfn2.nsg13_lv_nmos[ids] + @n.x$cap.xtb.xmfp2.nsg13_lv_pmos[ids]
+  let i_gate = @n.x{$cap}.xtb.xmfn2.nsg13_lv_nmos[ids] + @n.x{$cap}.xtb.xmfp2.nsg13_lv_pmos[ids]
   let i_gate = abs(i_gate)
   let i_final = i_gate[length(i_gate) - 1]
   let i_final_ua = i_final * 1e6
