@@ -1,4 +1,4 @@
-* Two-stage Miller op-amp
+* PTAT loop op-amp
 
 .subckt opamp_ptat inp inn out ibias vdd vss
 
@@ -19,43 +19,49 @@ XMN4TB out ibias obb vss sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6
 XMN4B obb ibias vss vss sg13_lv_nmos w=2u l=8u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * Compare the inputs
-XMN2 out1 inp tail vss sg13_lv_nmos w=8u l=8u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-* weak inversion, long L for ro and offset
-XMN3 dm inn tail vss sg13_lv_nmos w=8u l=8u ad=2.4p as=2.4p pd=16.6u ps=16.6u
-* weak inversion, long L for ro and offset
+* The pair is sized by the kit's Avt alone, because its offset adds a constant to the
+* core's dVBE and the one-point trim cannot remove it.
+XMN2 out1 inp tail vss sg13_lv_nmos w=64u l=32u ad=19.2p as=19.2p pd=128.6u ps=128.6u
+* 2048 um2 for 0.12 mV sigma, weak inversion
+XMN3 dm inn tail vss sg13_lv_nmos w=64u l=32u ad=19.2p as=19.2p pd=128.6u ps=128.6u
+* matches XMN2
 
-* Load the pair with a mirror
-XMP1 dm dm vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* VSG 0.45 V leaves input headroom
-XMP2 out1 dm vdd vdd sg13_lv_pmos w=4u l=2u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* Load the pair with a degenerated mirror
+* The resistors cut the load's share of the offset to about a third.  Each PMOS has its
+* body on its own source and 4 um fingers, because wide lv PMOS fingers sit 0.15 V
+* higher in threshold and the pair would leave saturation at ss_cold.
+XMP1 dm dm s1 s1 sg13_lv_pmos w=80u l=2u ng=20 ad=24p as=24p pd=160.6u ps=160.6u
+* 160 um2, deep weak inversion for a low VSG
+XRS1 s1 vdd vss rppd w=1u l=770u b=0
+* 200 kOhm, 0.1 V at tt, wide for matching
+XMP2 out1 dm s2 s2 sg13_lv_pmos w=80u l=2u ng=20 ad=24p as=24p pd=160.6u ps=160.6u
 * matches XMP1
+XRS2 s2 vdd vss rppd w=1u l=770u b=0
+* matches XRS1
 
 * Drive the output
-XMP3 out out1 vdd vdd sg13_lv_pmos w=16u l=2u ad=4.8p as=4.8p pd=32.6u ps=32.6u
-* 4x load density match, 2 uA
+XMP3 out out1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u
+* 2 uA near the VSG of XMP1 with XRS1
 
-* Compensate with a nulled Miller capacitor
-XCC mid out cap_cmim w=30u l=30u
-* 1.35 pF, loop crossovers 0.4 to 1 MHz
-XRZ mid out1 vss rppd w=0.5u l=80u b=0
-* 40 kOhm, zero onto second pole
+* Compensate with a Miller capacitor and a lead zero
+* The pair loads va and vb with about 6.5 pF each, which puts a core pole near 250 kHz.
+* XRZ sets the Miller zero onto that pole.  Above 300 kOhm the gain stays near 0 dB out to
+* the output pole and the loop rings, so keep XRZ short of that.
+XCC mid out cap_cmim w=60u l=60u
+* 5.4 pF, loop crossover near 0.22 MHz
+XRZ mid out1 vss rppd w=0.5u l=440u b=0
+* 225 kOhm, zero near the core pole
 
 * Add wire estimates
 C1 tail vss 2f
-* wire estimate
 C2 dm vss 2f
-* wire estimate
 C3 out1 vss 3f
-* wire estimate
 C4 mid vss 2f
-* wire estimate
 C5 nb vss 1f
-* wire estimate
 C6 tb vss 1f
-* wire estimate
 C7 oba vss 1f
-* wire estimate
 C8 obb vss 1f
-* wire estimate
+C9 s1 vss 2f
+C10 s2 vss 2f
 
 .ends opamp_ptat

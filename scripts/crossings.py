@@ -23,7 +23,11 @@ CORNERS = [
     ("ss_cold_bcs", "ss, 1.14 V, -20 C, passives bcs"),
     ("ff_hot_wcs", "ff, 1.32 V, 100 C, passives wcs"),
 ]
-BENCHES = ["psrr", "stability", "startup", "testmode", "cmpdelay", "mirror_copy", "replica_core"]
+# Runs of signoff sim, since the start-up ramp length is a parameter of that bench alone
+RUNS = [
+    ("blocks", ["psrr", "stability", "testmode", "cmpdelay", "mirror_copy", "replica_core"], []),
+    ("startup", ["startup"], ["--at", "tramp=1e-6"]),
+]
 
 # Figures in the table, with the row that judges each one
 COLUMNS = [
@@ -41,7 +45,7 @@ COLUMNS = [
 def figures(bench, corner):
     """Return every number that one run printed, as lists by name."""
     found = {}
-    for log in sorted((OUT / "spec" / bench).glob(f"{corner}*/run.log")):
+    for log in sorted(OUT.glob(f"*/spec/{bench}/{corner}*/run.log")):
         for line in log.read_text(errors="replace").splitlines():
             match = re.match(r"^(\w+) = (-?[\d.]+(?:e[-+]?\d+)?)$", line.strip())
             if match:
@@ -61,23 +65,26 @@ def bounds():
 
 def limits():
     """Return the bounds of each row of the configuration, from its table."""
-    bounds = {}
-    table = OUT / "spec" / "table.md"
-    for line in table.read_text().splitlines() if table.exists() else []:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) == 8 and cells[0] not in ("Row", "---"):
-            bounds[cells[0]] = (cells[1], cells[7])
-    return bounds
+    verdicts = {}
+    for table in sorted(OUT.glob("*/spec/table.md")):
+        for line in table.read_text().splitlines():
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                verdicts[cells[0]] = (cells[1], cells[7])
+    return verdicts
 
 
 def main():
     corners = ",".join(name for name, _ in CORNERS)
-    print(f"crossings: {', '.join(BENCHES)} at {corners}", flush=True)
-    run = subprocess.run(["signoff", "sim", CONFIG, *BENCHES, "--corner", corners, "--samples", "0",
-                          "--at", "tramp=1e-6", "-j", JOBS, "--out", str(OUT.relative_to(ROOT))],
-                         cwd=ROOT, capture_output=True, text=True)
-    (OUT / "sim.log").write_text(run.stdout + run.stderr)
-    print(run.stdout[-4000:], flush=True)
+    for name, benches, extra in RUNS:
+        print(f"crossings: {', '.join(benches)} at {corners}", flush=True)
+        out = OUT / name
+        out.mkdir(parents=True, exist_ok=True)
+        run = subprocess.run(["signoff", "sim", CONFIG, *benches, "--corner", corners, "--samples", "0",
+                              *extra, "-j", JOBS, "--out", str(out.relative_to(ROOT))],
+                             cwd=ROOT, capture_output=True, text=True)
+        (out / "sim.log").write_text(run.stdout + run.stderr)
+        print(run.stdout[-4000:] + run.stderr[-2000:], flush=True)
 
     header = ["Corner", "Crossing"] + [f"{bench} {name}" for bench, name, _ in COLUMNS]
     lines = ["# Crossings of the operating ranges", "",
