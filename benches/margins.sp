@@ -2,6 +2,7 @@ Saturation margins of the sinks and cascodes, schematic
 
 .include $ROOT/ip/ptat_core.spice
 .include $ROOT/ip/opamp.spice
+.include $ROOT/ip/opamp_ptat.spice
 .include $ROOT/ip/gatebias.spice
 .include $ROOT/ip/replica.spice
 .include $ROOT/ip/mirror.spice
