@@ -6,7 +6,7 @@ CONFIG := signoff/pvtmon.toml
 
 .PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait clean
 
-all: rtl
+all: rtl layout
 
 # RTL for d_cosim
 RTL_SOURCES := rtl/pvtmon_seq.sv rtl/pvtmon_cosim.sv

@@ -40,25 +40,16 @@ XMSP1 isense sel_p cp vss sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.
 XMSP2 vdd selp_b cp vss sg13_lv_nmos w=2u l=0.5u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
 * Wire estimates
+* These stay because the parent and its leads to the core are not drawn. The core's own wiring comes from its extraction.
 C1 m vss 2f
-* wire estimate
 C13 mc vss 1f
-* wire estimate
 C14 mx vss 1f
-* wire estimate
 C2 ibr vss 3f
-* wire estimate
 C3 vcp vss 2f
-* wire estimate
 C4 rp vss 1f
-* wire estimate
 C6 cn vss 2f
-* wire estimate
 C10 cp vss 2f
-* wire estimate
 C11 seln_b vss 1f
-* wire estimate
 C12 selp_b vss 1f
-* wire estimate
 
 .ends replica

@@ -151,10 +151,18 @@ class Column:
         start = self.x + self.length + TRACK_OFFSET
         places = {net: start + index * TRACK_PITCH for index, net in enumerate(nets) if net}
         spans = {}
-        for x, y, net in self.stubs:
+        landed = {}
+        for x, y, net in sorted(self.stubs, key=lambda stub: stub[1]):
             track = places[net]
             rect(self.cell, METAL2, x - 0.15, y - 0.14, track + 0.2, y + 0.14)
-            via(self.cell, VIA2, METAL2, METAL3, track, y)
+
+            # Join leads closer than the Via2 pitch on Metal2 instead of landing another cut (V2.b)
+            last = landed.get(net)
+            if last is not None and y - last < 0.45:
+                rect(self.cell, METAL2, track - 0.15, last - 0.14, track + 0.2, y + 0.14)
+            else:
+                via(self.cell, VIA2, METAL2, METAL3, track, y)
+                landed[net] = y
             low, high = spans.get(net, (y, y))
             spans[net] = (min(low, y), max(high, y))
         self.spans = spans

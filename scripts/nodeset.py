@@ -52,6 +52,13 @@ print all
 """
 
 
+def guess(name, value, vdd):
+    """Write a node above mid-supply relative to VDD, so that the guess carries to other supplies."""
+    if value > vdd / 2:
+        return f"v({name})={{vdd-{vdd - value:.5g}}}"
+    return f"v({name})={value:.5g}"
+
+
 def settle(state, corner):
     """Settle the channel in one state at one corner and return its nodeset lines."""
     rundir = RUNDIR / f"{state}_{corner}"
@@ -73,7 +80,7 @@ def settle(state, corner):
         name, sep, value = line.partition(" = ")
         name = name.strip()
         if sep and name.startswith("xdut.") and "#" not in name:
-            guesses.append(f"v({name})={float(value):.5g}")
+            guesses.append(guess(name, float(value), CORNERS[corner]["vdd"]))
     if len(guesses) < 50:
         raise RuntimeError(f"only {len(guesses)} nodes read at {corner}, see {rundir / 'run.log'}")
     return guesses

@@ -7,8 +7,16 @@ cd "$(dirname "$0")/.."
 echo "test: building the sequencer"
 make rtl || exit 1
 
-# Sign off every configuration
+# Draw the core and measure the project's own layout rules on it
+echo "test: drawing the mirror and the replica core"
+make layout || exit 1
 status=0
+echo "test: layout rules of the drawn blocks"
+make rules || status=1
+echo "test: unit tests of the rule script"
+python3 -m pytest -q tests/test_rules.py || status=1
+
+# Sign off every configuration
 mkdir -p build/logs
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac
