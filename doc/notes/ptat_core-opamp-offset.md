@@ -40,3 +40,31 @@ Two further attempts failed:
 In a weak-inversion pair the slew rate and the crossover are tied to each other. Chopping the pair, or a slew boost held while the core is below its final current, is the likely way to meet both rows.
 
 The gain margin of the PTAT loop is only about 4.5 dB, at 1 MHz, because the lead zero keeps the gain near -4 dB up to the output pole. No row checks gain margin.
+
+## Start-up attempts
+
+With the committed cells and a 1 us supply ramp, t_start_us is 5.74 at tt, 13.4 at ss_cold and 4.51 at ff_hot. The start-up waveform at tt shows two slow phases. While x is low the op-amp's inputs sit near ground, so its pair is off and vg stays near 0.72 V with the core at 0.3 uA. After x rises the core creeps to its final current with a time constant near 1.2 us, which is XRZ times XCC. The lead zero and the core pole form a doublet, and the loop settles through it slowly.
+
+The attempts below changed the start-up devices in ptat_core and the compensation in opamp_ptat. None of them met every row, so the committed cells are unchanged.
+
+| Attempt | Change | t_start_us at 1 us ramp (tt / ss_cold / ff_hot) | pm_ptat_deg (tt / ss_cold / ff_hot) | Offset, mean and sigma |
+|---|---|---|---|---|
+| 1 | Ideal 1 uA added to ibo1 | 4.50 / - / - | - | - |
+| 2 | Keeper XMNK 1 by 1 um | 5.44 / - / - | - | - |
+| 3 | Keeper 2 by 0.5 um, XMPU 1 by 1 um, 0.3 by 8 um NMOS pulling vg down while x is low | 5.00 / - / - | - | - |
+| 4 | Attempt 3 with XCC 54 by 54 um, XRZ 380 um, three sink copies and XMP3 24 um | 4.45 / 5.63 / 6.90 | 66.6 / 75.2 / 55.4 | -0.10 mV, 0.154 mV |
+| 5 | Attempt 4 with XMP3 32 um | - / 5.65 / - | 67.9 / 76.3 / 56.9 | +0.13 mV, 0.158 mV |
+| 6 | 8 pF MIM from va to ground | core settled at 13.8 uA | 86.1 / 95.6 / 73.5 | - |
+| 7 | 2.4 or 5.4 pF MIM between va and vb, with XCC and XRZ varied | - | 15 to 62 at tt, 9 to 54 at ff_hot | - |
+
+In attempts 4 and 5 the 1 ms ramp gave a t_start_us of 0 at tt and ss_cold. Attempt 5 gave a worst offset of +0.60 mV about the mean over 30 samples (0.45 mV allowed). An XMP3 width near 28 um would centre the mean, but 3 sigma would still be about 0.47 mV.
+
+Attempt 1 is not usable as it stands, because a bias that does not track the core would move the op-amp's systematic offset with VDD through the load resistors. Attempt 6 shows that a capacitor on va alone cancels one core pole, because the ratio of the two core node resistances does not depend on process or temperature. The start-up would have to charge that capacitor as well.
+
+The figures came from `signoff sim` with a scratch configuration that holds the modified cells as its library:
+
+    signoff sim CONFIG startup --corner CORNER --samples 0 --at tramp=1e-6
+    signoff sim CONFIG stability --corner CORNER --samples 0
+    signoff sim CONFIG ptat_mismatch --corner tt --samples 30 -j 1
+
+Attempts 1 to 3, 6 and 7 used a copy of the start-up and stability benches that also saves the internal nodes. Their judging is unchanged.
