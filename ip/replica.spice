@@ -4,9 +4,9 @@
 
 .subckt replica isense vref gp sel_n sel_p ibr vdd vss
 
-* Ground-referenced cascode line
+* Ground-referenced copy line
 XRB1 ibr mc vss rppd w=0.5u l=538u b=0
-* 280 kOhm; with XRB2 sets the replica drains near ibr*R, 0.46 V at tt
+* 280 kOhm, keeps the ibr source drain where the PTAT core was sized for it
 XRB2 mc m vss rppd w=0.5u l=288u b=0
 * 150 kOhm, tap for the copy cascode
 XMB m m vss vss sg13_lv_nmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
@@ -22,8 +22,21 @@ XRP vdd rp vss rppd w=0.5u l=712u b=0
 XMPB vcp vcp rp vdd sg13_lv_pmos w=6u l=2u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 * diode, W/L scaled from XMPC by the current ratio
 
+* Cascode gate line from a sink replica
+* The cascode gate is taken from a copy of the NMOS sink rather than from ibr*R. A PTAT drain
+* level left the cascodes in triode when hot and the sinks near triode when cold, while this
+* line keeps the sink drains about 0.05 V above VDSAT at every corner.
+XMRS ra vref vss vss sg13_lv_nmos w=1u l=14u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* copy of XMNS, VGS = vref
+XMRA ra ra vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* diode, long L for the copy accuracy
+XMRB vcn ra vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* matches XMRA
+XMRQ vcn vcn vss vss sg13_lv_nmos w=0.55u l=14u ad=0.17p as=0.17p pd=2.2u ps=2.2u
+* XMNS length at 1.8 times its current density, so the gate sits near vref plus the sink overdrive
+
 * Sense devices, cascodes and fold
-Xcore cn cp vref gp vcp ibr vdd vss replica_core
+Xcore cn cp vref gp vcp vcn vdd vss replica_core
 
 * Local complements of the selects
 * minimum inverters, no static current
@@ -45,6 +58,8 @@ C1 m vss 2f
 C13 mc vss 1f
 C14 mx vss 1f
 C2 ibr vss 3f
+C15 ra vss 1f
+C16 vcn vss 3f
 C3 vcp vss 2f
 C4 rp vss 1f
 C6 cn vss 2f
