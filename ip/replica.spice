@@ -26,13 +26,13 @@ XMPB vcp vcp rp vdd sg13_lv_pmos w=6u l=2u ad=1.8p as=1.8p pd=12.6u ps=12.6u
 * The cascode gate is taken from a copy of the NMOS sink rather than from ibr*R. A PTAT drain
 * level left the cascodes in triode when hot and the sinks near triode when cold, while this
 * line keeps the sink drains about 0.05 V above VDSAT at every corner.
-XMRS ra vref vss vss sg13_lv_nmos w=1u l=14u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMRS ra vref vss vss sg13_lv_nmos w=1u l=19u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * copy of XMNS, VGS = vref
 XMRA ra ra vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * diode, long L for the copy accuracy
 XMRB vcn ra vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * matches XMRA
-XMRQ vcn vcn vss vss sg13_lv_nmos w=0.55u l=14u ad=0.17p as=0.17p pd=2.2u ps=2.2u
+XMRQ vcn vcn vss vss sg13_lv_nmos w=0.55u l=19u ad=0.17p as=0.17p pd=2.2u ps=2.2u
 * XMNS length at 1.8 times its current density, so the gate sits near vref plus the sink overdrive
 
 * Sense devices, cascodes and fold

@@ -1,12 +1,12 @@
 * Replica core
 
-.subckt replica_core cn cp vref gp vcp ibr vdd vss
+.subckt replica_core cn cp vref gp vcp vcn vdd vss
 
 * NMOS replica
-XMNS dn vref vss vss sg13_lv_nmos w=1u l=14u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* VGS = vref, 1.95 uA at tt, 1.75 uA at ss_cold, 1.97 uA at ff_hot
-XMNC cn ibr dn vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* cascode, twice XMB of replica for equal VGS at twice the current
+XMNS dn vref vss vss sg13_lv_nmos w=1u l=19u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* VGS = vref, L 19 um keeps 1.04 to 2.05 uA over the corners and their crossings (ff, -20 C, 1.32 V highest)
+XMNC cn vcn dn vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* cascode, W/L 1 keeps its VDSAT low under the vcn line
 
 * PMOS replica
 XMPS dp gp vdd vdd sg13_lv_pmos w=5.3u l=10u ad=1.6p as=1.6p pd=11.2u ps=11.2u
@@ -19,7 +19,7 @@ XMF1 fd fd vss vss sg13_lv_nmos w=2u l=10u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * long L, diode VDS close to the sink VDS
 XMF2 fs fd vss vss sg13_lv_nmos w=2u l=10u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * matches XMF1
-XMFC cp ibr fs vss sg13_lv_nmos w=3u l=4u ad=0.9p as=0.9p pd=6.6u ps=6.6u
-* cascode, W/L scaled from XMB of replica by the current ratio
+XMFC cp vcn fs vss sg13_lv_nmos w=3u l=4u ad=0.9p as=0.9p pd=6.6u ps=6.6u
+* cascode on the same vcn line as XMNC
 
 .ends replica_core

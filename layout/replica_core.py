@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
 from devices import Column, label  # noqa: E402
 
-PORTS = ["cn", "cp", "vref", "gp", "vcp", "ibr", "vdd", "vss"]
+PORTS = ["cn", "cp", "vref", "gp", "vcp", "vcn", "vdd", "vss"]
 
 
 def build():
@@ -20,17 +20,17 @@ def build():
 
     # NMOS replica XMNS and its cascode XMNC
     start = column.y
-    column.transistor("nmos", 1, 14, "vss", "vss", "vss")
-    column.transistor("nmos", 1, 14, "vss", "dn", "vref")
-    column.transistor("nmos", 1, 14, "vss", "vss", "vss")
-    column.transistor("nmos", 4, 4, "dn", "cn", "ibr")
+    column.transistor("nmos", 1, 19, "vss", "vss", "vss")
+    column.transistor("nmos", 1, 19, "vss", "dn", "vref")
+    column.transistor("nmos", 1, 19, "vss", "vss", "vss")
+    column.transistor("nmos", 4, 4, "dn", "cn", "vcn")
 
     # Fold pair XMF1 and XMF2 in the order ABBA, then the fold cascode XMFC
     column.transistor("nmos", 1, 10, "vss", "vss", "vss")
     for name in "ABBA":
         column.transistor("nmos", 1, 10, "vss", "fd" if name == "A" else "fs", "fd")
     column.transistor("nmos", 1, 10, "vss", "vss", "vss")
-    column.transistor("nmos", 3, 4, "fs", "cp", "ibr")
+    column.transistor("nmos", 3, 4, "fs", "cp", "vcn")
     column.strip("ptap1", "vss", start)
 
     # PMOS replica XMPS and its cascode XMPC, in a well clear of the NMOS
@@ -42,7 +42,7 @@ def build():
     column.transistor("pmos", 8, 2, "dp", "fd", "vcp")
     column.strip("ntap1", "vdd", start)
 
-    tracks = column.tracks(["vss", "vdd", "vref", "gp", "vcp", "ibr", "dn", "fs", "fd", "dp",
+    tracks = column.tracks(["vss", "vdd", "vref", "gp", "vcp", "vcn", "dn", "fs", "fd", "dp",
                             "cn", "cp"])
     column.finish()
     for net in PORTS:
