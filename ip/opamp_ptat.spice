@@ -44,13 +44,15 @@ XMP3 out out1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=4.8p as=4.8p pd=32.6u ps=3
 * 2 uA near the VSG of XMP1 with XRS1
 
 * Compensate with a Miller capacitor and a lead zero
-* The pair loads va and vb with about 6.5 pF each, which puts a core pole near 250 kHz.
-* XRZ sets the Miller zero onto that pole.  Above 300 kOhm the gain stays near 0 dB out to
-* the output pole and the loop rings, so keep XRZ short of that.
-XCC mid out cap_cmim w=60u l=60u
-* 5.4 pF, loop crossover near 0.22 MHz
+* The core has a single pole near 300 kHz once ptat_core's XCA evens out va and vb, and XRZ
+* puts the Miller zero below it.  The charge that XCC holds in operation (out1 above vg by
+* 0.14 to 0.21 V) is not there at power-up and can only arrive through XRZ.  Keep XRZ times
+* XCC near 0.8 us, because that time constant sets the tail of the start-up.  Above 300 kOhm
+* the gain stays near 0 dB out to the output pole and the loop rings.
+XCC mid out cap_cmim w=49u l=49u
+* 3.6 pF, loop crossover near 0.3 MHz
 XRZ mid out1 vss rppd w=0.5u l=440u b=0
-* 225 kOhm, zero near the core pole
+* 225 kOhm, zero below the core pole
 
 * Add wire estimates
 C1 tail vss 2f

@@ -127,27 +127,69 @@ XRN9 rn13 rn14 vss rppd w=0.5u l=100u b=0
 XRN10 rn14 vss vss rppd w=0.5u l=100u b=0
 
 * Start from zero current
-* x is low while vcp sits above va by more than a threshold, that is until Q1 conducts.
-* Low x biases the amplifier, whose grounded inputs then pull vg low, which brings up
-* both cascode lines and the core.  Low x also shorts the vgf filter, so the amplifier's
-* own bias follows the core.  Once Q1 conducts the keeper sees vcp below va and x rises
-* to VDD, so no start-up device conducts.
+* x stays low until the core copy in XMPS outruns XMNK, whose gate is the PMOS cascode line.
+* That line sits near VDD while the core is off and falls as the core current rises, so x
+* rises and every start-up device below turns off.  In operation the line sits near 0.45 V
+* and XMNK still draws 0.1 to 0.6 uA through XMPS.  That current never reaches the core.
 XMPS xs vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * core copy senses current
 XMPSC x vcp xs vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * counts only with the cascode line up
-XMNK x vcp va vss sg13_lv_nmos w=0.15u l=8u ad=0.045p as=0.045p pd=0.9u ps=0.9u
-* keeper, off once va nears vcp
-XMPU ibo1 x vdd vdd sg13_lv_pmos w=0.5u l=4u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-* amplifier bias while x is low
-XMPX xb x vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-* x inverter, long L for low leakage
-XMNX xb x vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMNK x vcp vss vss sg13_lv_nmos w=0.15u l=8u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* keeper, weak so that a few tenths of a uA flip x
+XMPX xb x vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* x inverter, skewed high
+XMNX xb x vss vss sg13_lv_nmos w=0.15u l=4u ad=0.045p as=0.045p pd=0.9u ps=0.9u
 * x inverter
-XMPW vgf x vg vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMPXC xc xb vdd vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* xb inverter, clean copy of x
+XMNXC xc xb vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* xb inverter
+XMPW vgf xc vg vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * shorts the bias filter while x is low
 XMNW vgf xb vg vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * NMOS half of the same switch
+
+* Bias the amplifier while the core is low
+* XMPE carries what XRB draws beyond the core copy in XMPQ, and XMPF2 adds that to ibo1.
+* The amplifier then runs on the larger of the two currents, so its bias does not step when
+* x rises.  A step would move out1 and leave the Miller capacitor to recharge through XRZ.
+XMPQ ne vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* core copy, 1:1
+XMPE ne ne vdd vdd sg13_lv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* takes the excess of XRB over the core
+XMPF2 ibo1 ne vdd vdd sg13_lv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* 1:1 into ibo1
+XRB ne rb vss rppd w=0.5u l=1000u b=0
+* 510 kOhm, 1 to 2 uA, below the load limit of the amplifier
+XMNB rb xb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+* opens XRB once x rises
+
+* Precharge va and vb
+* Two followers lift va and vb to one VGS below pr, which is a VGS and a VBE above ground,
+* so both nodes arrive near their working level before the core carries current.  XMFA is
+* wider because va also carries XCA, and it leaves va a few tens of mV above vb, which makes
+* the amplifier pull vg down.
+XMPP pr xc vdd vdd sg13_lv_pmos w=0.15u l=4u ad=0.045p as=0.045p pd=0.6u ps=0.6u
+* feeds the pr diodes while x is low
+XMNPD pr pr pq vss sg13_lv_nmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* VGS of the followers
+XQP pq pq vss vss npn13G2 Nx=1 selft=0
+* VBE of Q1
+XMNPX pr xc vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* holds the followers off once x rises
+XMFA vdd pr va vss sg13_lv_nmos w=3u l=1u ad=0.9p as=0.9p pd=6.6u ps=6.6u
+* va follower, charges Q1 node and XCA
+XMFB vdd pr vb vss sg13_lv_nmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* vb follower
+
+* Equalize the core time constants
+* The amplifier's pair loads va and vb with about 6.5 pF each.  vb sees R1 plus 1/gm of Q2
+* and va only 1/gm of Q1, so the two nodes make separate poles.  XCA brings the time constant
+* of va near that of vb, which leaves a single core pole and gives the loop 10 degrees more
+* margin.  That margin pays for a Miller capacitor small enough to recharge quickly.
+XCA va vss cap_cmim w=100u l=100u
+* 15 pF, about twice the pair load on vb
 
 * Decouple the bias lines
 XCG vg vdd cap_cmim w=20u l=20u
@@ -159,80 +201,47 @@ XCN vcn vss cap_cmim w=10u l=10u
 
 * Add wire estimates
 CW1 sa vss 2f
-* wire estimate
 CW2 sb vss 2f
-* wire estimate
 CW3 vq vss 2f
-* wire estimate
 CW4 sf vss 2f
-* wire estimate
 CW5 nf vss 2f
-* wire estimate
 CW6 nfs vss 2f
-* wire estimate
 CW7 ts vss 2f
-* wire estimate
 CW8 td vss 2f
-* wire estimate
 CW9 selb vss 2f
-* wire estimate
 CW10 so1 vss 2f
-* wire estimate
 CW11 so2 vss 2f
-* wire estimate
 CW12 so3 vss 2f
-* wire estimate
 CW13 so4 vss 2f
-* wire estimate
 CW14 ms vss 2f
-* wire estimate
 CW15 pl vss 2f
-* wire estimate
 CW16 nl vss 2f
-* wire estimate
 CW17 xs vss 2f
-* wire estimate
 CW18 x vss 2f
-* wire estimate
 CW19 xb vss 2f
-* wire estimate
 CW20 vgf vss 2f
-* wire estimate
 CW21 vcp vss 2f
-* wire estimate
 CW22 vcn vss 2f
-* wire estimate
 CW23 rp1 vss 2f
-* wire estimate
 CW24 rp2 vss 2f
-* wire estimate
 CW25 rp3 vss 2f
-* wire estimate
 CW26 rp4 vss 2f
-* wire estimate
 CW27 rn01 vss 2f
-* wire estimate
 CW28 rn02 vss 2f
-* wire estimate
 CW29 rn03 vss 2f
-* wire estimate
 CW30 rn04 vss 2f
-* wire estimate
 CW31 rn11 vss 2f
-* wire estimate
 CW32 rn12 vss 2f
-* wire estimate
 CW33 rn13 vss 2f
-* wire estimate
 CW34 rn14 vss 2f
-* wire estimate
 CW35 vg vss 5f
-* wire estimate
 CW36 ot vss 2f
-* wire estimate
 CW37 od vss 2f
-* wire estimate
 CW38 vgc vss 2f
-* wire estimate
+CW39 xc vss 2f
+CW40 ne vss 2f
+CW41 rb vss 2f
+CW42 pr vss 2f
+CW43 pq vss 2f
 
 .ends ptat_core
