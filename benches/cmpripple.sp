@@ -62,7 +62,7 @@ foreach rate 0.93e6 0.24e6
   * Run the clean crossing and measure the slope at the ramp node
   alterparam ripple = 0
   alterparam phase = 0
-  let value = $t_first + 0.6/$rate + 150n
+  let value = $t_first + 0.7/$rate + 150n
   set t_stop = "$&value"
   reset
   tran 0.1n $t_stop 0 0.5n
@@ -91,7 +91,7 @@ foreach rate 0.93e6 0.24e6
     alterparam phase = $ph
     let value = $t_first + $ph*$period/16
     set t_release = "$&value"
-    let value = $t_release + 0.6/$rate + 150n
+    let value = $t_release + 0.7/$rate + 150n
     set t_stop = "$&value"
     reset
     tran 0.1n $t_stop 0 0.5n

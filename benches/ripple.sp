@@ -1,36 +1,43 @@
 EmergePVTMonitor crossing-time shift under supply ripple
 
 .include $ROOT/ip/pvtmon.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/ip/replica.spice
 
-.param channel=1 ripple=0 phase=0
+.param channel=1 slot=2u
 .param f_ripple=25.3e6 v_ripple=30m t_edge=200p
-.param t_az=300n t_release=345n t_stop=3.2u
-.param t_ripple={t_az - 200n + phase/(8*f_ripple)}
-.csparam t_release={t_release}
+.param t_pre=500n t_az=300n t_gap=40n phases=16
+.param t_on={t_pre + slot}
+.param t_stop={t_pre + (phases + 2)*slot}
+.csparam channel={channel}
 .csparam vdd_v={vdd}
+.csparam f_ripple={f_ripple}
+.csparam t_pre={t_pre}
+.csparam t_az={t_az}
+.csparam t_gap={t_gap}
+.csparam phases={phases}
 
-* Operating-point guesses of this corner, since Newton does not converge from zero
+* Operating-point guesses of this channel and corner
+* Pick them by the kit's process parameter, since .if cannot read the temperature
 .if (channel == 1)
-.if (vdd < 1.17)
+.if (sg13g2_lv_nmos_ctl < 1.0)
 .include $ROOT/benches/nodeset/sel_n_ss_cold.nodeset
-.elseif (vdd > 1.26)
+.elseif (sg13g2_lv_nmos_ctl > 1.3)
 .include $ROOT/benches/nodeset/sel_n_ff_hot.nodeset
 .else
 .include $ROOT/benches/nodeset/sel_n_tt.nodeset
 .endif
 .elseif (channel == 2)
-.if (vdd < 1.17)
+.if (sg13g2_lv_nmos_ctl < 1.0)
 .include $ROOT/benches/nodeset/sel_p_ss_cold.nodeset
-.elseif (vdd > 1.26)
+.elseif (sg13g2_lv_nmos_ctl > 1.3)
 .include $ROOT/benches/nodeset/sel_p_ff_hot.nodeset
 .else
 .include $ROOT/benches/nodeset/sel_p_tt.nodeset
 .endif
 .else
-.if (vdd < 1.17)
+.if (sg13g2_lv_nmos_ctl < 1.0)
 .include $ROOT/benches/nodeset/idle_ss_cold.nodeset
-.elseif (vdd > 1.26)
+.elseif (sg13g2_lv_nmos_ctl > 1.3)
 .include $ROOT/benches/nodeset/idle_ff_hot.nodeset
 .else
 .include $ROOT/benches/nodeset/idle_tt.nodeset
@@ -39,10 +46,11 @@ EmergePVTMonitor crossing-time shift under supply ripple
 
 .options method=gear reltol=1e-4
 
-* Supply with the serializer's square wave, centred on the nominal supply
+* Supply with the serializer's square wave from the start of the second slot
+* The step in Vcentre keeps the mean at the nominal supply.
 Vdd vdd_dc 0 {vdd}
-Vripple vdd_r1 vdd_dc pulse(0 {ripple*v_ripple} {t_ripple} {t_edge} {t_edge} {0.5/f_ripple - t_edge} {1/f_ripple})
-Vcentre vdd_src vdd_r1 pwl(0 0 {t_ripple} 0 {t_ripple + t_edge} {-ripple*v_ripple/2})
+Vripple vdd_r1 vdd_dc pulse(0 {v_ripple} {t_on} {t_edge} {t_edge} {0.5/f_ripple - t_edge} {1/f_ripple})
+Vcentre vdd_src vdd_r1 pwl(0 0 {t_on} 0 {t_on + t_edge} {-v_ripple/2})
 Rdd vdd_src vdd 0.5
 
 * Reference
@@ -50,20 +58,38 @@ Vref vref_src 0 0.6
 Rref vref_src vref 1k
 Cref vref 0 10p
 
-* Control pins as the sequencer drives them, through kit buffers on the same supply
+* Channel select, static for the whole run
 Vsel_n q_sel_n 0 {vdd*(channel == 1)}
 Vsel_p q_sel_p 0 {vdd*(channel == 2)}
 Vsel_t q_sel_t 0 {vdd*(channel == 3)}
-Vaz q_az 0 pwl(0 {vdd} {t_az} {vdd} {t_az + 100p} 0)
-Vrst q_ramp_rst 0 pwl(0 {vdd} {t_release} {vdd} {t_release + 100p} 0)
+
+* Slot timing, high while each slot holds auto-zero and reset
+Vhold q_hold 0 pulse({vdd} 0 {t_pre + t_az + t_gap} 100p 100p {slot - t_az - t_gap - 200p} {slot})
+Vazw q_azw 0 pulse({vdd} 0 {t_pre + t_az} 100p 100p {slot - t_az - 200p} {slot})
+
+* End each conversion at the comparator edge, as the sequencer does
+* The latch is cleared by the hold, so it is low before every release.
+aslot [q_hold q_azw cmp] [d_hold d_azw d_cmp] adc_vdd2
+.model adc_vdd2 adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+ahigh d_high high
+.model high d_pullup(load=1p)
+adone d_high d_cmp null d_hold d_done null done_flop
+.model done_flop d_dff(clk_delay=100p set_delay=100p reset_delay=100p)
+aor_rst [d_hold d_done] d_rst or_gate
+aor_az [d_azw d_done] d_az or_gate
+.model or_gate d_or(rise_delay=100p fall_delay=100p)
+actl [d_rst d_az] [o_ramp_rst o_az] dac_vdd
+.model dac_vdd dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
+
+* Control pins through kit buffers on the same supply
 Rq_sel_n q_sel_n b_sel_n 1k
 Rq_sel_p q_sel_p b_sel_p 1k
 Rq_sel_t q_sel_t b_sel_t 1k
-Rq_az q_az b_az 1k
-Rq_ramp_rst q_ramp_rst b_ramp_rst 1k
 Xb_sel_n sel_n b_sel_n vdd 0 sg13g2_buf_1
 Xb_sel_p sel_p b_sel_p vdd 0 sg13g2_buf_1
 Xb_sel_t sel_t b_sel_t vdd 0 sg13g2_buf_1
+Rq_az o_az b_az 1k
+Rq_ramp_rst o_ramp_rst b_ramp_rst 1k
 Xb_az az b_az vdd 0 sg13g2_buf_1
 Xb_ramp_rst ramp_rst b_ramp_rst vdd 0 sg13g2_buf_1
 Xb_tb_force tb_force 0 vdd 0 sg13g2_buf_1
@@ -76,63 +102,82 @@ Cat atest 0 10p
 Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
 Xload cmp_load cmp vdd 0 sg13g2_buf_1
 
+* Start in the hold, since the bridges read low during the operating point
+.ic v(b_az)={vdd} v(b_ramp_rst)={vdd}
+
 .control
 set noaskquit
+echo "ripple: channel $&channel, one clean conversion, then $&phases phases and a repeat of the first"
+
+* Size the slot from the sense current at the operating point
+* A 2 ns transient gives the operating point with the bridges held as in the hold. Take the
+* largest ramp capacitance of the corners and 10 % for the ramp node, and round the slot to
+* whole ripple periods plus one phase step, so each conversion moves one step along.
+save @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
+tran 0.1n 2n
+let i_all = @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] + @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
+let i_steer = i_all[0]
+if i_steer < 0.3u
+  echo "ripple failed: sense current $&i_steer A at the operating point"
+  quit 1
+end
+let period = 1/f_ripple
+let t_ramp = 1.1*3.3p*0.6/i_steer
+let t_need = t_az + t_gap + t_ramp + 100n
+let periods = ceil(t_need/period)
+let slot_len = (periods + 1/phases)*period
+let t_stop = t_pre + (phases + 2)*slot_len
+let i_ua = i_steer*1e6
+let slot_ns = slot_len*1e9
+echo "i_sense_ua = $&i_ua"
+echo "slot_ns = $&slot_ns"
+
+* Keep the slot in variables, since the transient makes a new plot
+set slot_len = "$&slot_len"
+set t_stop = "$&t_stop"
+alterparam slot = $slot_len
+
+* Run every conversion in one transient
+reset
+save none
 save cmp
+tran 1n $t_stop 0 1n
 
-* Settle the gate bias loop fully where Newton needs the pseudo-transient fallback
-optran 1 1 1 100n 40u 0
-
-* Keep results in variables, since every run makes a new plot
-set shift_max = 0
-set failed = 0
-let half_v = vdd_v/2
-set half = "$&half_v"
-set t_rel = "$&t_release"
-
-* Each channel clean, then at eight ripple phases
-foreach ch 1 2 3
-  alterparam channel = $ch
-  alterparam ripple = 0
-  alterparam phase = 0
-  reset
-  tran 0.2n 3.2u
-  let t_clean = -1
-  meas tran t_clean WHEN v(cmp)=$half RISE=1 FROM=$t_rel
-  if t_clean < 0
-    echo "ripple failed: channel $ch did not cross"
-    set failed = 1
+* Time each conversion from its release to the comparator edge
+let half = vdd_v/2
+let slots = phases + 2
+let ramp = vector(slots)
+let failed = 0
+let k = 0
+while k < slots
+  let t_release = t_pre + k*$slot_len + t_az + t_gap
+  let t_cross = -1
+  meas tran t_cross WHEN v(cmp)=$&half RISE=1 FROM=$&t_release
+  if t_cross < 0 | t_cross > t_release + $slot_len - t_az - t_gap
+    echo "ripple failed: no crossing in slot $&k"
+    let failed = 1
+  else
+    let ramp[k] = t_cross - t_release
   end
-  let ramp_clean = t_clean - $t_rel
-  set ramp_clean = "$&ramp_clean"
-  set t_clean = "$&t_clean"
-  let t_end = t_clean + 300n
-  set t_end = "$&t_end"
-  let ramp_ns = ramp_clean*1e9
-  echo "ramp_ns_c{$ch} = $&ramp_ns"
-  foreach ph 0 1 2 3 4 5 6 7
-    alterparam ripple = 1
-    alterparam phase = $ph
-    reset
-    tran 0.2n $t_end
-    let t_ripple = -1
-    meas tran t_ripple WHEN v(cmp)=$half RISE=1 FROM=$t_rel
-    if t_ripple < 0
-      echo "ripple failed: channel $ch phase $ph did not cross"
-      set failed = 1
-    end
-    let shift = 100*(t_ripple - $t_clean)/$ramp_clean
-    echo "shift_pct_c{$ch}_p{$ph} = $&shift"
-    let worst = $shift_max
-    if abs(shift) > worst
-      let worst = abs(shift)
-    end
-    set shift_max = "$&worst"
-  end
+  let k = k + 1
 end
 
-if $failed = 0
-  echo "shift_max_pct = $shift_max"
+* Shift of each phase against the clean conversion
+if failed = 0
+  let ramp_ns = ramp[0]*1e9
+  echo "ramp_ns = $&ramp_ns"
+  let shift = 100*(ramp - ramp[0])/ramp[0]
+  let p = 0
+  while p <= phases
+    let one = shift[p + 1]
+    echo "shift_pct_p$&p = $&one"
+    let p = p + 1
+  end
+  let repeat = shift[phases + 1] - shift[1]
+  echo "repeat_pct = $&repeat"
+  let shift_max = maximum(abs(shift))
+  echo "phase_count = $&phases"
+  echo "shift_max_pct = $&shift_max"
 end
 .endc
 

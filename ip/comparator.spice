@@ -24,14 +24,14 @@ XM4 out1 d1 vdd vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * Wide so its VGS stays low at the full tail current. It is off near the trip point.
 XMC vdd inm out1 vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
-* Gain stage and its replica
-* The replica gate sits on g2, so the stage trips where out1 equals its auto-zero level.
-* L 2 um gives about 5 uA at VGS 0.6 V
-XM5 out2 out1 vss vss sg13_lv_nmos w=0.5u l=2u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XM5R p2 g2 vss vss sg13_lv_nmos w=0.5u l=2u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-* PMOS load mirrored from the replica, 1 um2 for matching
-XM6 out2 p2 vdd vdd sg13_lv_pmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XM6R p2 p2 vdd vdd sg13_lv_pmos w=1u l=1u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+* Gain stage
+* PMOS common source on the load rail, so its trip point in out1 follows VDD as the first
+* stage's output does. Auto-zero holds out1 near vref, so VSG is VDD - 0.6 V and W/L 3 gives
+* 2.5 uA at ss_cold to 21 uA at ff_hot.
+XM5 out2 out1 vdd vdd sg13_lv_pmos w=1.5u l=0.5u ad=0.45p as=0.45p pd=3.6u ps=3.6u
+* Load with its gate stored during auto-zero. W/L 0.5 keeps it in strong inversion, so n2 sits at
+* 0.49 to 0.75 V. The gate stays at 0.5 um2 because its tunnelling current at ff_hot droops the store.
+XM6 out2 n2 vss vss sg13_lv_nmos w=0.5u l=1u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * Output inverters
 * out2 rests mid-rail during auto-zero, so the first inverter has long L to limit its crowbar current
@@ -66,6 +66,16 @@ XMS4P fb az_b g2 vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2
 XMS5N inm az_b fb vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XMS5P inm az fb vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 
+* Trip-point switch
+* Diode-connects XM6 during auto-zero. Split like the feedback switch, with the middle node
+* tied to vref while open, because out2 sits at a rail for most of a conversion.
+XMS7N out2 az fb2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMS7P out2 az_b fb2 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMS8N fb2 az n2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMS8P fb2 az_b n2 vdd sg13_lv_pmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMS9N inm az_b fb2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMS9P inm az fb2 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+
 * Input switches
 * vref to g1 during auto-zero, minimum size
 XMS2N inm az_d g1 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
@@ -78,16 +88,17 @@ XMS1P inp az_d g1 vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1
 * 200 fF, kT/C 0.14 mV rms
 XCAZ g2 vss cap_cmim w=11.5u l=11.5u
 
-* Wire loads
-* wire estimate
+* Trip-point store
+* 20 fF, small so that n2 follows the supply ripple during auto-zero and the sample matches
+* the instant that g2 is sampled. A 96 fF store lagged and left 2.5 mV of ripple shift at ss_cold.
+XCAZ2 n2 vss cap_cmim w=3.6u l=3.6u
+
+* Wire estimates
 CW1 g1 vss 1f
-* wire estimate
 CW2 g2 vss 2f
-* wire estimate
 CW3 out1 vss 2f
-* wire estimate
 CW4 out2 vss 2f
-* wire estimate
 CW5 tail vss 1f
+CW6 n2 vss 1f
 
 .ends comparator
