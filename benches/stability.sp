@@ -33,9 +33,10 @@ Cat atest 0 10p
 Ccmp cmp 0 5f
 
 * Guess the idle operating point of this corner
-.if (vdd < 1.17)
+* Pick them by the kit's process parameter, since .if cannot read the temperature
+.if (sg13g2_lv_nmos_ctl < 1.0)
 .include $ROOT/benches/nodeset/idle_ss_cold.nodeset
-.elseif (vdd > 1.26)
+.elseif (sg13g2_lv_nmos_ctl > 1.3)
 .include $ROOT/benches/nodeset/idle_ff_hot.nodeset
 .else
 .include $ROOT/benches/nodeset/idle_tt.nodeset

@@ -33,10 +33,17 @@ XM5 out2 out1 vdd vdd sg13_lv_pmos w=1.5u l=0.5u ad=0.45p as=0.45p pd=3.6u ps=3.
 * 0.49 to 0.75 V. The gate stays at 0.5 um2 because its tunnelling current at ff_hot droops the store.
 XM6 out2 n2 vss vss sg13_lv_nmos w=0.5u l=1u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
-* Output inverters
-* out2 rests mid-rail during auto-zero, so the first inverter has long L to limit its crowbar current
+* Output gate and inverters
+* out2 rests mid-rail during auto-zero, so the first stage is a NOR with az. It holds o1 low,
+* draws no crowbar current and leaves no high-gain node for the operating point during auto-zero.
 XMI1N o1 out2 vss vss sg13_lv_nmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
-XMI1P o1 out2 vdd vdd sg13_lv_pmos w=0.6u l=1u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+* long L limits the crowbar current near the trip point
+XMI1P o1 out2 i1 vdd sg13_lv_pmos w=0.6u l=1u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+* matches XMI1N in strength
+XMI1A i1 az vdd vdd sg13_lv_pmos w=1.2u l=0.13u ad=0.36p as=0.36p pd=3.2u ps=3.2u
+* series gate, wide so the rising o1 edge stays set by XMI1P
+XMI1Z o1 az vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* holds o1 low during auto-zero
 * minimum length for sharp edges
 XMI2N o2 o1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 XMI2P o2 o1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u

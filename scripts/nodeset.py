@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
 # Operating-point guesses for the whole channel
 
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 from mirror_sweep import CORNERS, corner_header, spiceinit
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["ptat_core", "opamp", "opamp_ptat", "gatebias", "replica", "mirror", "ramp", "comparator", "testbus"]
+DRAWN = ["xmir", "xrep.xcore"]
 RUNDIR = ROOT / "build" / "nodeset"
 OUTDIR = ROOT / "benches" / "nodeset"
 WORKERS = 3
@@ -17,17 +21,48 @@ WORKERS = 3
 TESTER_SINK = ("Cat atest 0 50p\nIforce atest 0 1u\nVclamp clamp 0 -0.2\n"
                "Dclamp clamp atest tester_clamp\n.model tester_clamp d(is=1e-14 n=1)")
 
-# Control levels and test pin of each state
+# Control levels (a node) and test pin of each state
 STATES = {
-    "idle": dict(sel_n="0", sel_p="0", sel_t="{vdd}", force="0", pin="Cat atest 0 10p"),
-    "sel_n": dict(sel_n="{vdd}", sel_p="0", sel_t="0", force="0", pin="Cat atest 0 10p"),
-    "sel_p": dict(sel_n="0", sel_p="{vdd}", sel_t="0", force="0", pin="Cat atest 0 10p"),
-    "force": dict(sel_n="0", sel_p="0", sel_t="0", force="{vdd}", pin=TESTER_SINK),
+    "idle": dict(sel_n="0", sel_p="0", sel_t="vdd", force="0", pin="Cat atest 0 10p"),
+    "sel_n": dict(sel_n="vdd", sel_p="0", sel_t="0", force="0", pin="Cat atest 0 10p"),
+    "sel_p": dict(sel_n="0", sel_p="vdd", sel_t="0", force="0", pin="Cat atest 0 10p"),
+    "force": dict(sel_n="0", sel_p="0", sel_t="0", force="vdd", pin=TESTER_SINK),
     "pin_low": dict(sel_n="0", sel_p="0", sel_t="0", force="0", pin="Vpin atest 0 0"),
 }
 
+# The pin wait is set at the extremes only
+PIN_WAIT_CORNERS = ["ss_cold", "ff_hot"]
+
+# Power the channel up from 0 V and keep its state at the end, since Newton and the
+# transient operating point both fail on the whole channel from zero
 DECK = """\
 EmergePVTMonitor {state} operating point at {corner}
+{header}
+{includes}
+.include {root}/ip/pvtmon.spice
+.options method=gear reltol=1e-4
+Vdd vdd 0 pwl(0 0 1u {{vdd}})
+Vref vref 0 0.6
+{pin}
+Vsel_n sel_n {sel_n} 0
+Vsel_p sel_p {sel_p} 0
+Vsel_t sel_t {sel_t} 0
+Vrst ramp_rst vdd 0
+Vaz az vdd 0
+Vforce tb_force {force} 0
+Vread tb_read 0 0
+Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+.control
+tran 20n 60u uic
+write final.raw
+.endc
+.end
+"""
+
+
+# Try Newton alone from a set of guesses
+NEWTON = """\
+EmergePVTMonitor {state} operating point at {corner}, from guesses
 {header}
 {includes}
 .include {root}/ip/pvtmon.spice
@@ -35,28 +70,46 @@ EmergePVTMonitor {state} operating point at {corner}
 Vdd vdd 0 {{vdd}}
 Vref vref 0 0.6
 {pin}
-Vsel_n sel_n 0 {sel_n}
-Vsel_p sel_p 0 {sel_p}
-Vsel_t sel_t 0 {sel_t}
-Vrst ramp_rst 0 {{vdd}}
-Vaz az 0 {{vdd}}
-Vforce tb_force 0 {force}
+Vsel_n sel_n {sel_n} 0
+Vsel_p sel_p {sel_p} 0
+Vsel_t sel_t {sel_t} 0
+Vrst ramp_rst vdd 0
+Vaz az vdd 0
+Vforce tb_force {force} 0
 Vread tb_read 0 0
 Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+{seed}
 .control
-optran 0 0 0 100n 40u 0
 op
-print all
+print v(xdut.isense)
 .endc
 .end
 """
 
 
+def final_state(raw):
+    """Return the node voltages at the last point of a binary ngspice raw file."""
+    data = raw.read_bytes()
+    header, sep, body = data.partition(b"Binary:\n")
+    if not sep:
+        raise RuntimeError(f"{raw} is not a binary raw file")
+    lines = header.decode(errors="replace").splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+    start = lines.index("Variables:") + 1
+    names = [line.split()[1] for line in lines[start:start + count]]
+    values = np.frombuffer(body[:8 * count * points], dtype=np.float64).reshape(points, count)
+    return dict(zip(names, values[-1]))
+
+
 def guess(name, value, vdd):
     """Write a node above mid-supply relative to VDD, so that the guess carries to other supplies."""
-    if value > vdd / 2:
-        return f"v({name})={{vdd-{vdd - value:.5g}}}"
-    return f"v({name})={value:.5g}"
+    # Keep nets of the drawn blocks absolute, because ngspice fails on an expression
+    # for a node that extraction has renamed
+    drawn = any(f".{block}." in f".{name}" for block in DRAWN)
+    if value > vdd / 2 and not drawn:
+        return f"v({name})={{vdd-{vdd - value:.9g}}}"
+    return f"v({name})={value:.9g}"
 
 
 def settle(state, corner):
@@ -75,15 +128,44 @@ def settle(state, corner):
         raise RuntimeError(f"the {state} operating point at {corner} failed, see {rundir / 'run.log'}")
 
     # Keep the channel's own nodes
+    raw = rundir / "final.raw"
+    if not raw.exists():
+        raise RuntimeError(f"the {state} power-up at {corner} wrote no raw file, see {rundir / 'run.log'}")
     guesses = []
-    for line in result.stdout.splitlines():
-        name, sep, value = line.partition(" = ")
-        name = name.strip()
-        if sep and name.startswith("xdut.") and "#" not in name:
+    for name, value in final_state(raw).items():
+        name = name[2:-1] if name.startswith("v(") else name
+        if name.startswith("xdut.") and "#" not in name:
             guesses.append(guess(name, float(value), CORNERS[corner]["vdd"]))
     if len(guesses) < 50:
         raise RuntimeError(f"only {len(guesses)} nodes read at {corner}, see {rundir / 'run.log'}")
+
+    # Keep the guesses in place while Newton still converges from them, else take the power-up state
+    # At tt Newton fails from the exact solution itself, while approximate guesses converge, so
+    # a set that works is not replaced.
+    seeds = []
+    current = OUTDIR / f"{state}_{corner}.nodeset"
+    if current.exists():
+        seeds.append(("the present guesses", re.findall(r"v\([^)]*\)=\S+", current.read_text())))
+    seeds.append(("the power-up state", guesses))
+    for label, seed in seeds:
+        if converges(state, corner, includes, seed):
+            print(f"nodeset: {state} at {corner} converges by Newton from {label}", flush=True)
+            return seed
+    print(f"nodeset: {state} at {corner} does not converge by Newton, keeping the power-up state", flush=True)
     return guesses
+
+
+def converges(state, corner, includes, seed):
+    """Return whether Newton finds the operating point from the seed, without the transient fallback."""
+    rundir = RUNDIR / f"{state}_{corner}"
+    lines = "\n".join(".nodeset " + " ".join(seed[i:i + 5]) for i in range(0, len(seed), 5))
+    deck = NEWTON.format(state=state, corner=corner, header=corner_header(corner), includes=includes,
+                         root=ROOT, seed=lines, **STATES[state])
+    (rundir / "newton.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "newton.sp"], cwd=rundir, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (rundir / "newton.log").write_text(output)
+    return result.returncode == 0 and "Transient op" not in output and "v(xdut.isense) = " in output
 
 
 def write(state, corner, guesses):
@@ -120,7 +202,8 @@ def main():
     # Settle every state at every corner, since Newton does not converge on the whole channel from zero
     OUTDIR.mkdir(parents=True, exist_ok=True)
     states = sys.argv[1:] or list(STATES)
-    jobs = [(state, corner) for state in states for corner in CORNERS]
+    jobs = [(state, corner) for state in states for corner in CORNERS
+            if state != "pin_low" or corner in PIN_WAIT_CORNERS]
     failed = False
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {job: pool.submit(settle, *job) for job in jobs}
