@@ -4,7 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/pvtmon.toml
 
-.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait clean
+.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator clean
 
 all: rtl layout
 
@@ -56,6 +56,10 @@ settle:
 # Block benches at the crossings of the ranges, table in doc/
 crossings: rtl
 	python3 scripts/crossings.py
+
+# Comparator under ripple and its auto-zero settling at the three corners
+comparator:
+	signoff sim benches/outside.toml cmpripple cmpaz cmpdelay --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/comparator
 
 # Force-mode settling from a test pin at 0 V, at ss_cold and ff_hot
 pinwait:

@@ -93,3 +93,78 @@ Second review
      - serious
      - After a test mode ends the sequencer keeps sel_t high and refuses start for 1000 cycles.
      - Sequencer hold-off in the RTL. The logic bench sequence and one transistor run of it are pending (``logic_bench``).
+
+Third review
+------------
+
+The first whole circuit was reviewed by reading its netlists, its benches and the waveforms of a typical frame, and by runs outside CI. The revised plan was then read once more by hand calculation. The findings and what covers each one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The psrr bench held the ramp through the read gate, which drops up to 0.23 V at 1.75 uA (ss_cold). At a pin of 0.6 V the ramp net sat at 0.83 V, where sens_n reads 0.040.
+     - moderate
+     - The bench wires the blocks as pvtmon with the ramp net brought out (benches/pvtmon_ramp.inc), holds that net at 0.1 to 0.6 V in 0.1 V steps, prints the current and sensitivity of each channel at each level and the worst as sens_max. The mirror is left as sized.
+     - psrr bench at every corner in CI, on the extracted core.
+   * - C2
+     - The ripple row was met only by sampling eight phases, and the comparator alone moved its crossing by 1.6 to 2 mV input-referred under the ripple, because its gain stage was referred to ground while its first stage hangs from VDD.
+     - serious
+     - The gain stage is a PMOS common source on the first stage's load rail, with an NMOS load whose gate is stored during auto-zero (trip-point store). The offset store on g2 stays on vss. The ripple bench runs 16 phases of one ripple period as successive conversions in one transient, one channel a run.
+     - ripple bench at every corner and channel in CI. cmpripple bench (input-referred shift over 16 phases). The 0.2 % stretch is missed at ss_cold, where the comparator still moves 1.4 mV.
+   * - C3
+     - No bench powered up the whole channel, and gp needs 5 to 10 us after VDD crosses 1.14 V on a 1 us ramp.
+     - moderate
+     - The startup bench powers the core, both op-amp loops, gatebias and the replicas from 0 V with no guesses, judges the core against VT ln(8)/R1 and prints gp's settling time with its final value against VDD - VREF. The core start-up now pre-charges the loop inputs and keeps the op-amp biased. The README states the wait before rst_n is released.
+     - startup bench at every corner and ramp in CI.
+   * - C4
+     - The PTAT sink's regulating amplifier was a loop that no bench broke, and the auto-zero loop was not shown to settle.
+     - moderate
+     - ptat_core brings out the amplifier output and the cascode gate as two ports, and the stability bench breaks that loop in place next to the two op-amp loops. pm_min_deg covers all three.
+     - stability bench in CI. cmpaz bench: g2 and n2 settle within 0.1 mV in 17 to 54 ns against the 4 us hold.
+   * - C5
+     - The codes were judged against the read-mode current, 0.19 to 0.26 % above the conversion's own sense current at tt.
+     - moderate
+     - The channel bench takes each sense current at the end of its own settle, at the three steering devices that stay schematic, and the read-mode tail is dropped. The read-mode difference goes to the model.
+     - channel bench in CI. The model's run of that difference is pending (``model``).
+   * - C6
+     - Decks included the standard cells by an absolute path. Guesses were chosen by the supply value, and psrr and stability reached their operating point only through the transient fallback.
+     - minor
+     - The configuration's [spice] include names $PDK_ROOT. Guesses are chosen by the kit's own process parameter (sg13g2_lv_nmos_ctl), nets above mid-supply are written relative to VDD, and scripts/nodeset.py keeps a set only while Newton converges from it. The comparator's output stage no longer leaves a high-gain node in the operating point.
+     - Every bench in CI reaches its operating point by Newton at tt, ss_cold and ff_hot. At the crossings see doc/crossings.md.
+   * - C7
+     - ``make sim`` ran nine mismatch runs, and ``make sweep`` needed matplotlib.
+     - minor
+     - ``make sim`` passes --samples 0, and requirements.txt holds every Python package that the project imports, installed by .ci/run.
+     - .ci/run on a clean clone with an empty HOME.
+   * - C8
+     - The bench harness was repeated in channel.sp and testmode.sp, and 38 identical wire-estimate comments.
+     - style
+     - benches/harness.inc holds the sequencer, bridges and kit buffers, and the wire loads carry one label a group.
+     - Reading. The ripple bench drives az and ramp_rst itself, because 16 back-to-back conversions of one channel need its own timing.
+   * - C9
+     - The PTAT loop op-amp's offset is the one temperature error that the one-point trim cannot remove, 1.36 K per mV at 100 C, and the 8 by 8 um pair gave 2.1 mV 3 sigma.
+     - serious
+     - A separate loop op-amp (ip/opamp_ptat.spice) with a 64 by 32 um pair in weak inversion and a degenerated PMOS load.
+     - ptat_mismatch bench, 30 samples at tt: 0.185 mV sigma, 0.56 mV 3 sigma against 0.45 mV, pending (``ptat_opamp_offset``) with 17 recorded attempts in doc/notes/ptat_core-opamp-offset.md.
+   * - X1
+     - Found at the crossings: at 1.14 V and 100 C the replica cascodes XMNC and XMFC were in triode, and sens_max read 0.085 (ss_hot) and 0.065 (ff_hot_low).
+     - serious
+     - The cascode gate line comes from a copy of the NMOS sink, so the sink drains follow the sink's own saturation voltage.
+     - ``make crossings``. Every replica device is saturated at all nine corners. The P channel still reads above 0.02 at those two crossings, pending (``crossing_psrr_hot_low``).
+   * - X2
+     - Found at the crossings: the NMOS replica carried 2.71 uA at ff, -20 C, 1.32 V, above the 0.8 to 2.5 uA window.
+     - moderate
+     - XMNS lengthened from 14 to 19 um, so its current spans 1.04 to 2.05 uA over all nine corners.
+     - replica_core configuration at its corners, ``make crossings``.
+   * - X3
+     - The PTAT fold cascode XMNFC is in triode at ff_hot.
+     - minor
+     - No change: the copy XMNS is held at the drain voltage of XMNF by the sink's regulating amplifier, so the copy does not move (doc/notes/ptat_core-fold-cascode-triode.md).
+     - margins bench, psrr and stability at tt and ff_hot.

@@ -2,6 +2,7 @@
 # Channel codes against the settle length
 
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -66,7 +67,7 @@ def main():
     out = RUNDIR / "runs"
     print(f"settle_cycles: {len(benches)} benches at {', '.join(CORNERS)}", flush=True)
     subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), *benches,
-                    "--corner", ",".join(CORNERS), "--samples", "0", "-j", "6",
+                    "--corner", ",".join(CORNERS), "--samples", "0", "-j", os.environ.get("SETTLE_JOBS", "6"),
                     "--out", str(out.relative_to(ROOT))], cwd=ROOT)
 
     rows = []
