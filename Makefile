@@ -4,7 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/pvtmon.toml
 
-.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator clean
+.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator ptatmm clean
 
 all: rtl layout
 
@@ -60,6 +60,10 @@ crossings: rtl
 # Comparator under ripple and its auto-zero settling at the three corners
 comparator:
 	signoff sim benches/outside.toml cmpripple cmpaz cmpdelay --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/comparator
+
+# PTAT loop offset and temperature ratio over 30 mismatch samples at tt
+ptatmm:
+	signoff sim benches/outside.toml ptat_mismatch --corner tt --samples 30 -j 4 --out $(BUILD)/ptatmm
 
 # Force-mode settling from a test pin at 0 V, at ss_cold and ff_hot
 pinwait:

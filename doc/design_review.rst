@@ -34,7 +34,7 @@ First review
      - A mirror sized for matching puts several pF on isense. After a high-current channel, a 100-cycle settle leaves the T code up to 6.6 % low, and an empty gate line after idle adds 1 us.
      - serious
      - 400 settle cycles, sel_t held high while idle.
-     - Channel bench, whose frame runs N, P, T, which is highest to lowest current at tt and ss_cold. At ff_hot P (2.23 uA) exceeds N (1.99 uA). Codes at 100, 200 and 400 settle cycles and a first frame after idle are pending (``settle_cycles_run``).
+     - Channel bench, whose frame runs N, P, T, which is highest to lowest current at tt and ss_cold. At ff_hot P (2.23 uA) exceeds N (1.99 uA). ``make settle`` (doc/settle_cycles.md, first frame after idle at 100, 200 and 400 settle cycles, ss_cold and ff_hot): every code is the same at the three lengths except T at ff_hot, which follows the larger P current and reads one count high at 100 and 200 cycles (1.2 %) and 0.29 % off at 400. With 400 cycles the frame order does not matter, so N, P, T is kept at every corner.
    * - R5
      - The code does not fall as 1/T, because rppd and the HBT's NF move with temperature (5.3 K low at 100 C from the resistor alone).
      - serious
@@ -49,7 +49,7 @@ First review
      - Force mode put the tester's pin on isense. With 50 pF and 95 kOhm the time constant is 5 us, so the code reads 14 % low, and a pin at 0 V pulls isense down when the switch closes.
      - serious
      - tb_force closes as soon as force mode is set and stays closed. The tester waits at least 10 time constants before start.
-     - testmode bench from the settled force-mode operating point. The pin-wait run from 0 V is pending (``pin_wait_run``).
+     - testmode bench from the settled force-mode operating point. ``make pinwait`` (benches/pin_wait.sp at ss_cold and ff_hot): from a pin at 0 V the current is within 0.05 % 9 to 10 us after force mode with 15 pF, 36 to 40 us with 50 pF and 74 to 83 us with 100 pF, which sets the documented wait of 1 us per pF.
    * - R8
      - One kit inverter in each bridge inverted every control, so every code read 255.
      - moderate
@@ -72,7 +72,7 @@ Second review
      - A one-point trim through the mirror counts the mirror's copy error twice (0.51 % gives 1.9 K at 100 C).
      - serious
      - Read mode now measures the sense current itself. The channel is selected, tb_force is closed and the tester holds atest at VDD, so the mirror is off and the pin supplies the current. Reading the mirror's copy through tb_read stays available as mode 3.
-     - The channel bench takes its sense currents in read mode. The model's trim with the same steps is pending (``model``).
+     - Read mode in the RTL and the testbus. The channel bench now takes its sense currents at the end of each settle (C5 below). The model's trim with the same steps is pending (``model``).
    * - S2
      - A core that never starts, or is held at a small current, is already within 1 % of its final current when VDD crosses 1.14 V and passes with 0 us.
      - serious
@@ -87,7 +87,7 @@ Second review
      - No bench measures conversion error with the extracted core, although the wiring of the drawn core adds charge to the ramp.
      - serious
      - The drawn mirror and replica devices become one subcircuit, extracted in CI and used in the channel bench for conversion_error at every corner.
-     - Pending (``extracted_core_channel``).
+     - signoff/pvtmon.toml names the layouts of mirror and replica_core, so every channel bench in CI simulates their Magic extraction.
    * - S5
      - The first frame after force mode starts with an empty mirror gate line and reads 6 % high.
      - serious
@@ -117,7 +117,7 @@ The first whole circuit was reviewed by reading its netlists, its benches and th
      - The ripple row was met only by sampling eight phases, and the comparator alone moved its crossing by 1.6 to 2 mV input-referred under the ripple, because its gain stage was referred to ground while its first stage hangs from VDD.
      - serious
      - The gain stage is a PMOS common source on the first stage's load rail, with an NMOS load whose gate is stored during auto-zero (trip-point store). The offset store on g2 stays on vss. The ripple bench runs 16 phases of one ripple period as successive conversions in one transient, one channel a run.
-     - ripple bench at every corner and channel in CI. cmpripple bench (input-referred shift over 16 phases). The 0.2 % stretch is missed at ss_cold, where the comparator still moves 1.4 mV.
+     - ripple bench at every corner and channel in CI (worst 0.49 % at ss_cold). cmpripple bench (``make comparator``), input-referred shift over 16 phases: 0.17, 1.40 and 0.43 mV at tt, ss_cold and ff_hot. The 0.2 % stretch is missed at ss_cold, pending (``ripple_stretch``).
    * - C3
      - No bench powered up the whole channel, and gp needs 5 to 10 us after VDD crosses 1.14 V on a 1 us ramp.
      - moderate
@@ -127,7 +127,7 @@ The first whole circuit was reviewed by reading its netlists, its benches and th
      - The PTAT sink's regulating amplifier was a loop that no bench broke, and the auto-zero loop was not shown to settle.
      - moderate
      - ptat_core brings out the amplifier output and the cascode gate as two ports, and the stability bench breaks that loop in place next to the two op-amp loops. pm_min_deg covers all three.
-     - stability bench in CI. cmpaz bench: g2 and n2 settle within 0.1 mV in 17 to 54 ns against the 4 us hold.
+     - stability bench in CI. cmpaz bench (``make comparator``): g2 settles within 0.1 mV in 26 to 31 ns and n2 in 16 to 54 ns at tt, ss_cold and ff_hot, against the 4 us hold.
    * - C5
      - The codes were judged against the read-mode current, 0.19 to 0.26 % above the conversion's own sense current at tt.
      - moderate
@@ -152,7 +152,7 @@ The first whole circuit was reviewed by reading its netlists, its benches and th
      - The PTAT loop op-amp's offset is the one temperature error that the one-point trim cannot remove, 1.36 K per mV at 100 C, and the 8 by 8 um pair gave 2.1 mV 3 sigma.
      - serious
      - A separate loop op-amp (ip/opamp_ptat.spice) with a 64 by 32 um pair in weak inversion and a degenerated PMOS load.
-     - ptat_mismatch bench, 30 samples at tt: 0.185 mV sigma, 0.56 mV 3 sigma against 0.45 mV, pending (``ptat_opamp_offset``) with 17 recorded attempts in doc/notes/ptat_core-opamp-offset.md.
+     - ``make ptatmm`` (ptat_mismatch bench, 30 samples at tt), pending (``ptat_opamp_offset``) with 17 recorded attempts in doc/notes/ptat_core-opamp-offset.md. The figures are in the README.
    * - X1
      - Found at the crossings: at 1.14 V and 100 C the replica cascodes XMNC and XMFC were in triode, and sens_max read 0.085 (ss_hot) and 0.065 (ff_hot_low).
      - serious
@@ -168,3 +168,8 @@ The first whole circuit was reviewed by reading its netlists, its benches and th
      - minor
      - No change: the copy XMNS is held at the drain voltage of XMNF by the sink's regulating amplifier, so the copy does not move (doc/notes/ptat_core-fold-cascode-triode.md).
      - margins bench, psrr and stability at tt and ff_hot.
+   * - X4
+     - Found at the crossings: at 1.32 V and -20 C the channel benches reach no operating point by Newton, and the comparator alone finds none at ff there. Start-up takes 5.7 us at both.
+     - moderate
+     - Not mended yet.
+     - ``make crossings``, pending (``crossing_cold_high_supply``).

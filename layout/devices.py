@@ -240,3 +240,20 @@ def make_pcell(kind, path, params):
 
 if __name__ == "__main__":
     make_pcell(sys.argv[1], sys.argv[2], dict(arg.split("=", 1) for arg in sys.argv[3:]))
+
+
+def label_ports(cell, column, tracks, ports):
+    """Label each port on its track at the middle of its span."""
+    for net in ports:
+        low, high = column.spans[net]
+        label(cell, net, tracks[net], (low + high) / 2)
+
+
+def write(library, cell, name, with_picture=False):
+    """Write the block's GDS into build/layout/ and, when asked, its picture into doc/."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path = BUILD / f"{name}.gds"
+    library.write_gds(str(path))
+    print(f"{name}: wrote {path}")
+    if with_picture:
+        picture(library, cell, ROOT / "doc" / f"{name}_layout.png")

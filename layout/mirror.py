@@ -76,20 +76,13 @@ def build():
         reach.setdefault(net, []).extend(places)
     column.finish(reach)
 
-    for net in PORTS:
-        low, high = column.spans[net]
-        label(cell, net, tracks[net], (low + high) / 2)
+    devices.label_ports(cell, column, tracks, PORTS)
     return library, cell
 
 
 def main():
     library, cell = build()
-    devices.BUILD.mkdir(parents=True, exist_ok=True)
-    path = devices.BUILD / "mirror.gds"
-    library.write_gds(str(path))
-    print(f"mirror: wrote {path}")
-    if "--picture" in sys.argv:
-        devices.picture(library, cell, devices.ROOT / "doc" / "mirror_layout.png")
+    devices.write(library, cell, "mirror", with_picture="--picture" in sys.argv)
 
 
 if __name__ == "__main__":

@@ -45,20 +45,13 @@ def build():
     tracks = column.tracks(["vss", "vdd", "vref", "gp", "vcp", "vcn", "dn", "fs", "fd", "dp",
                             "cn", "cp"])
     column.finish()
-    for net in PORTS:
-        low, high = column.spans[net]
-        label(cell, net, tracks[net], (low + high) / 2)
+    devices.label_ports(cell, column, tracks, PORTS)
     return library, cell
 
 
 def main():
     library, cell = build()
-    devices.BUILD.mkdir(parents=True, exist_ok=True)
-    path = devices.BUILD / "replica_core.gds"
-    library.write_gds(str(path))
-    print(f"replica_core: wrote {path}")
-    if "--picture" in sys.argv:
-        devices.picture(library, cell, devices.ROOT / "doc" / "replica_core_layout.png")
+    devices.write(library, cell, "replica_core", with_picture="--picture" in sys.argv)
 
 
 if __name__ == "__main__":

@@ -33,15 +33,11 @@ STATES = {
 # The pin wait is set at the extremes only
 PIN_WAIT_CORNERS = ["ss_cold", "ff_hot"]
 
-# Power the channel up from 0 V and keep its state at the end, since Newton and the
-# transient operating point both fail on the whole channel from zero
-DECK = """\
-EmergePVTMonitor {state} operating point at {corner}
-{header}
+# Channel in one static state, after the title and the corner's header
+CIRCUIT = """\
 {includes}
 .include {root}/ip/pvtmon.spice
 .options method=gear reltol=1e-4
-Vdd vdd 0 pwl(0 0 1u {{vdd}})
 Vref vref 0 0.6
 {pin}
 Vsel_n sel_n {sel_n} 0
@@ -52,6 +48,15 @@ Vaz az vdd 0
 Vforce tb_force {force} 0
 Vread tb_read 0 0
 Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+"""
+
+# Power the channel up from 0 V and keep its state at the end, since Newton and the
+# transient operating point both fail on the whole channel from zero
+DECK = """\
+EmergePVTMonitor {state} operating point at {corner}
+{header}
+{circuit}
+Vdd vdd 0 pwl(0 0 1u {{vdd}})
 .control
 tran 20n 60u uic
 write final.raw
@@ -59,25 +64,12 @@ write final.raw
 .end
 """
 
-
 # Try Newton alone from a set of guesses
 NEWTON = """\
 EmergePVTMonitor {state} operating point at {corner}, from guesses
 {header}
-{includes}
-.include {root}/ip/pvtmon.spice
-.options method=gear reltol=1e-4
+{circuit}
 Vdd vdd 0 {{vdd}}
-Vref vref 0 0.6
-{pin}
-Vsel_n sel_n {sel_n} 0
-Vsel_p sel_p {sel_p} 0
-Vsel_t sel_t {sel_t} 0
-Vrst ramp_rst vdd 0
-Vaz az vdd 0
-Vforce tb_force {force} 0
-Vread tb_read 0 0
-Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
 {seed}
 .control
 op
@@ -117,8 +109,8 @@ def settle(state, corner):
     rundir = RUNDIR / f"{state}_{corner}"
     rundir.mkdir(parents=True, exist_ok=True)
     includes = "\n".join(f".include {ROOT}/ip/{leaf}.spice" for leaf in LEAVES)
-    deck = DECK.format(state=state, corner=corner, header=corner_header(corner),
-                       includes=includes, root=ROOT, **STATES[state])
+    circuit = CIRCUIT.format(includes=includes, root=ROOT, **STATES[state])
+    deck = DECK.format(state=state, corner=corner, header=corner_header(corner), circuit=circuit)
     (rundir / "deck.sp").write_text(deck)
     (rundir / ".spiceinit").write_text(spiceinit())
     print(f"nodeset: settling the {state} channel at {corner}", flush=True)
@@ -159,8 +151,8 @@ def converges(state, corner, includes, seed):
     """Return whether Newton finds the operating point from the seed, without the transient fallback."""
     rundir = RUNDIR / f"{state}_{corner}"
     lines = "\n".join(".nodeset " + " ".join(seed[i:i + 5]) for i in range(0, len(seed), 5))
-    deck = NEWTON.format(state=state, corner=corner, header=corner_header(corner), includes=includes,
-                         root=ROOT, seed=lines, **STATES[state])
+    circuit = CIRCUIT.format(includes=includes, root=ROOT, **STATES[state])
+    deck = NEWTON.format(state=state, corner=corner, header=corner_header(corner), circuit=circuit, seed=lines)
     (rundir / "newton.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "newton.sp"], cwd=rundir, capture_output=True, text=True)
     output = result.stdout + result.stderr

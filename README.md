@@ -66,42 +66,68 @@ In force mode (mode 1) tb_force closes at once and no channel is selected. Sink 
 
 ## Results
 
-Figures are from the schematic netlists with junction areas and estimated wire loads. Run A is `signoff run signoff/pvtmon.toml` in the working tree on 2026-12-25, run B is `signoff sim signoff/pvtmon.toml BENCH --corner ss_cold` on the same day, after per-corner operating-point guesses were added (testmode and ripple at ss_cold, which gave no value in run A). The CI run of commit dfd3d74 on a clean clone (.ci/run, 20 min wall time on 8 cores) repeated every row and agrees with these figures to the last digit shown, except ripple at tt (0.413 %) and conversion_error at ff_hot (1.905 %). Rows not met yet stand in signoff/pending.
+Run A is `signoff run signoff/pvtmon.toml` in the working tree at commit 0791c55 on 2026-12-25. The mirror and the replica core are simulated from their Magic extraction in every bench; the other blocks are schematic netlists with junction areas and estimated wire loads. Rows not met yet stand in signoff/pending.
 
-| Row (limit) | Figure | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| function_tt (3 %) | channel.err_max_pct | 1.24 % | | | A |
-| conversion_error (3 %) | channel.err_max_pct | 1.24 % | 1.03 % | 1.90 % | A |
-| conversion_error_mismatch (3 %, 3 sigma of 8) | channel.err_max_pct | 2.15 % | | | A |
-| supply_current (140 uA) | channel.idd_ua | 61.3 uA | 41.3 uA | 77.6 uA | A |
-| supply_sensitivity (0.02) | psrr.sens_max | 0.0063 | 0.0084 | 0.0066 | A |
-| supply_ripple (0.5 %, stretch 0.2 %) | ripple.shift_max_pct | 0.41 % | 0.47 % | 0.44 % | A, B |
-| test_mode (3 %) | testmode.err_pct | 0.97 % | 0.90 % | 1.04 % | A, B |
-| startup (5 us, ramps 1 us to 1 ms) | startup.t_start_us, worst ramp | 2.35 us | 2.17 us | 2.05 us | A |
-| phase_margin (55 deg) | stability.pm_min_deg | 69.2 deg | 70.2 deg | 66.6 deg | A |
-| logic_reset (0) | logic.reset_unknowns | 0 | | | A |
-| temperature_error, model_agreement | model | not built | | | |
-| logic_bench, flow rows | logic, flow | not built | | | |
+| Row (limit) | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt (3 %) | channel.err_max_pct | 1.02 % | | |
+| conversion_error (3 %) | channel.err_max_pct | 1.02 % | 1.02 % | 0.36 % |
+| conversion_error_mismatch (3 %, 3 sigma of 8) | channel.err_max_pct | 2.13 % | | |
+| supply_current (140 uA) | channel.idd_ua | 57.2 uA | 38.9 uA (not judged) | 86.6 uA (not judged) |
+| supply_sensitivity (0.02) | psrr.sens_max, ramp net held at 0.1 to 0.6 V | 0.0111 | 0.0123 | 0.0075 |
+| supply_ripple (0.5 %) | ripple.shift_max_pct, worst of 16 phases, channels 1 / 2 / 3 | 0.12 / 0.15 / 0.14 % | 0.29 / 0.49 / 0.27 % | 0.06 / 0.06 / 0.05 % |
+| supply_ripple_stretch (0.2 %) | same | met | missed, 0.49 % | met |
+| test_mode (3 %) | testmode.err_pct | 0.97 % | 0.90 % | 1.04 % |
+| startup (5 us, ramps 1 us to 1 ms) | startup.t_start_us, worst ramp (1 us) | 4.01 us | 4.49 us | 2.96 us (10 us ramp) |
+| phase_margin (55 deg) | stability.pm_min_deg, three loops | 74.5 deg | 70.7 deg | 65.1 deg |
+| logic_reset (0) | logic.reset_unknowns | 0 | | |
+| temperature_error, model_agreement | model | not built | | |
+| logic_bench, flow rows | logic, flow | not built | | |
 
-Codes of one frame in run A, against the count expected from the read-mode sense current and the corner's ramp capacitance:
+Codes of one frame in run A, against the count expected from the sense current at the end of each settle and the corner's ramp capacitance:
 
 | Corner | C_ramp | N: current, code, expected | P: current, code, expected | T: current, code, expected |
 |---|---|---|---|---|
-| tt | 3.004 pF | 1.955 uA, 93, 92.2 | 1.480 uA, 123, 121.8 | 1.086 uA, 168, 165.9 |
-| ss_cold | 3.303 pF | 1.751 uA, 114, 113.2 | 0.936 uA, 214, 211.8 | 0.831 uA, 240, 238.4 |
-| ff_hot | 2.705 pF | 1.989 uA, 82, 81.6 | 2.234 uA, 73, 72.7 | 1.504 uA, 110, 107.9 |
+| tt | 3.004 pF | 1.469 uA, 123, 122.7 | 1.465 uA, 124, 123.0 | 1.084 uA, 168, 166.3 |
+| ss_cold | 3.303 pF | 1.339 uA, 149, 148.0 | 0.927 uA, 216, 213.8 | 0.831 uA, 241, 238.6 |
+| ff_hot | 2.705 pF | 1.468 uA, 111, 110.6 | 2.198 uA, 74, 73.8 | 1.494 uA, 109, 108.7 |
+
+On the 1 us supply ramp gp comes within 3 mV of VDD - VREF 11.3 us (tt), 13.3 us (ss_cold) and 10.7 us (ff_hot) after VDD crosses 1.14 V, and 14.1 us at ss_cold on the 10 us ramp (startup bench in run A), which sets the 20 us reset wait above.
+
+The PTAT loop op-amp offset, which the one-point trim cannot remove, is 0.185 mV sigma with a mean of -0.15 mV over 30 mismatch samples at tt (`make ptatmm`), 0.56 mV 3 sigma against the project's own 0.45 mV, and stands in signoff/pending. The same run gives the core's I(100 C)/I(27 C) ratio as 1.2407 with a sigma of 0.0019.
+
+The drawn blocks have configurations of their own, each of kind analog: `signoff run signoff/mirror.toml` and `signoff run signoff/replica_core.toml` check DRC with the kit's KLayout deck, LVS with netgen, and one row on the extracted block at tt, ss_cold and ff_hot. The mirror copies within 0.123 to 0.198 % over 0 to 0.6 V at 0.8 and 2.5 uA (limit 0.3 %), and the replica currents stay within 0.93 to 2.21 uA (window 0.8 to 2.5 uA). `make rules` measures the LU.b tie distance and the wide-line spacing on both layouts with layout/rules.py.
+
+| Layout | Picture |
+|---|---|
+| Mirror, 7143 um2 | doc/mirror_layout.png |
+| Replica core, 1886 um2 | doc/replica_core_layout.png |
+
+Runs outside CI:
+
+| Command | What it records |
+|---|---|
+| `make crossings` | Block benches at six crossings of process, supply, temperature and passives, table in doc/crossings.md |
+| `make settle` | Codes at 100, 200 and 400 settle cycles at ss_cold and ff_hot, table in doc/settle_cycles.md |
+| `make pinwait` | Force-mode settling from a test pin at 0 V with 15, 50 and 100 pF |
+| `make comparator` | Comparator shift under ripple, auto-zero settling and delay at the three corners |
+| `make margins` | Saturation margin of every sink and cascode on the schematic |
 
 ## Building and testing
 
 You need the IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk), ngspice 45 with the kit's OSDI models, Icarus Verilog 13 with libvvp (for d_cosim), Python 3 and signoff. signoff is the project's sign-off tool and is needed to run the test. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
+Install the Python packages that the project imports with `python3 -m pip install -r requirements.txt`, then run the test with `make test`. CI runs `.ci/run`, which installs the same packages, runs `make test` from a clean build and prints its wall time.
+
 | Command | What it does |
 |---|---|
 | `make sim` | Builds the sequencer and runs the whole channel at typical, printing the three codes against their expected counts |
 | `make test` | What CI runs: builds everything and runs `signoff run` on each configuration in signoff/, then prints signoff/pending |
+| `make layout` | Draws the mirror and the replica core into build/layout/ (GDS is never committed). `python3 layout/mirror.py --picture` and the same for replica_core redraw the pictures in doc/ |
+| `make rules` | Measures the project's own LU.b and wide-line spacing rules on the drawn blocks |
+| `make nodeset` | Rewrites the operating-point guesses in benches/nodeset/ after a circuit change, keeping each set while Newton still converges from it |
 | `make sweep` | Mirror cascode bias sweep, rewrites doc/mirror_sweep.md and doc/mirror_sweep.png |
 | `make cmpdelay`, `make rampload` | Comparator delay and ramp loading benches at the three corners |
 
-Run times in that CI run: channel 11 runs of at most 7 min each (74 CPU min), ripple 3 runs of at most 13 min (32 CPU min), testmode 3 runs of at most 1.5 min, and startup, psrr and stability under 20 s a run.
 
 Design notes on failures met on the way are in doc/notes/, and the design review table is in doc/design_review.rst.
