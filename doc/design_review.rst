@@ -49,7 +49,7 @@ First review
      - Force mode put the tester's pin on isense. With 50 pF and 95 kOhm the time constant is 5 us, so the code reads 14 % low, and a pin at 0 V pulls isense down when the switch closes.
      - serious
      - tb_force closes as soon as force mode is set and stays closed. The tester waits at least 10 time constants before start.
-     - testmode bench from the settled force-mode operating point. ``make pinwait`` (benches/pin_wait.sp at ss_cold and ff_hot): from a pin at 0 V the current is within 0.05 % 9 to 10 us after force mode with 15 pF, 36 to 40 us with 50 pF and 74 to 83 us with 100 pF, which sets the documented wait of 1 us per pF.
+     - testmode bench from the settled force-mode operating point. ``make pinwait`` (benches/pin_wait.sp at ss_cold and ff_hot): from a pin at 0 V the current is within 0.05 % 8.4 to 10.1 us after force mode with 15 pF, 35 to 40 us with 50 pF and 72 to 81 us with 100 pF, which sets the documented wait of 1 us per pF.
    * - R8
      - One kit inverter in each bridge inverted every control, so every code read 255.
      - moderate

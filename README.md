@@ -62,7 +62,7 @@ A production tester calibrates the scale at wafer sort through the test pin. It 
 
 Each conversion selects its channel and holds ramp_rst and az high for 400 cycles, so that isense settles and the comparator stores its offset. The sequencer then drops az, waits 4 cycles, and releases the ramp on a falling clock edge, so the count rounds rather than truncates. The count stops at the synchronized comparator edge or at 255, and a fixed count of 2 cycles (synchronizer latency and the comparator's mean delay) is subtracted. While idle, sel_t stays high so that the mirror's gate line stays charged.
 
-In force mode (mode 1) tb_force closes at once and no channel is selected. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF) before asserting start; the result appears in code_f. From a pin resting at 0 V the force-mode current comes within 0.05 % of its final value, one step of the calibration search, 9 to 10 us after force mode is set with 15 pF, 36 to 40 us with 50 pF and 74 to 83 us with 100 pF, counting the 4 us settle of the conversion (`make pinwait`, benches/pin_wait.sp at ss_cold and ff_hot on 2026-12-25). In read mode (mode 2) the channel given by read_sel is selected and tb_force is closed. Hold atest at VDD, so that the mirror is off and the pin supplies the sense current, and measure that current. The first reading after entering read mode must wait at least 5 us while the mirror's gate line turns off (0.1 % at 4 us at tt); a change of read_sel then needs about 1.5 us. Mode 3 connects the ramp to atest with the ramp released, for reading the mirror's copy at 0.3 V. After any test mode the sequencer keeps sel_t high and ignores start for 1000 cycles, so that the first frame starts with a charged gate line. After power-up, hold rst_n low for at least 20 us after VDD crosses 1.14 V, then wait 1000 cycles with sel_t high before the first start. The PTAT core settles within 4.5 us and gp within 3 mV of VDD - VREF within 14.1 us at the worst corner and ramp (startup bench, see Results), and the sequencer has no count of its own after reset because reset may end before the supply is up.
+In force mode (mode 1) tb_force closes at once and no channel is selected. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF) before asserting start; the result appears in code_f. From a pin resting at 0 V the force-mode current comes within 0.05 % of its final value, one step of the calibration search, 8.4 to 10.1 us after force mode is set with 15 pF, 35 to 40 us with 50 pF and 72 to 81 us with 100 pF, counting the 4 us settle of the conversion (`make pinwait`, benches/pin_wait.sp at ss_cold and ff_hot on 2026-12-25). In read mode (mode 2) the channel given by read_sel is selected and tb_force is closed. Hold atest at VDD, so that the mirror is off and the pin supplies the sense current, and measure that current. The first reading after entering read mode must wait at least 5 us while the mirror's gate line turns off (0.1 % at 4 us at tt); a change of read_sel then needs about 1.5 us. Mode 3 connects the ramp to atest with the ramp released, for reading the mirror's copy at 0.3 V. After any test mode the sequencer keeps sel_t high and ignores start for 1000 cycles, so that the first frame starts with a charged gate line. After power-up, hold rst_n low for at least 20 us after VDD crosses 1.14 V, then wait 1000 cycles with sel_t high before the first start. The PTAT core settles within 4.5 us and gp within 3 mV of VDD - VREF within 14.1 us at the worst corner and ramp (startup bench, see Results), and the sequencer has no count of its own after reset because reset may end before the supply is up.
 
 ## Results
 
