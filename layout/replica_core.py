@@ -23,6 +23,9 @@ def build():
     column.transistor("nmos", 1, 19, "vss", "vss", "vss")
     column.transistor("nmos", 1, 19, "vss", "dn", "vref")
     column.transistor("nmos", 1, 19, "vss", "vss", "vss")
+
+    # Tie row under the long devices, whose far ends lie beyond 20 um of the strip (LU.b)
+    column.tap("ptap1", "vss", 19.68)
     column.transistor("nmos", 4, 4, "dn", "cn", "vcn")
 
     # Fold pair XMF1 and XMF2 in the order ABBA, then the fold cascode XMFC
