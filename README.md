@@ -66,7 +66,7 @@ In force mode (mode 1) tb_force closes at once and no channel is selected. Sink 
 
 ## Results
 
-Run A is `signoff run signoff/pvtmon.toml` in the working tree at commit 0791c55 on 2026-12-25. The mirror and the replica core are simulated from their Magic extraction in every bench; the other blocks are schematic netlists with junction areas and estimated wire loads. Rows not met yet stand in signoff/pending.
+Run A is `signoff run signoff/pvtmon.toml` in the working tree at commit 0791c55 on 2026-12-25. The mirror and the replica core are simulated from their Magic extraction in every bench; the other blocks are schematic netlists with junction areas and estimated wire loads. The CI run of commit 5592a15 on a clean clone (.ci/run, 15 min wall time on 8 cores) repeated every row and agrees with these figures to the digits shown. Rows not met yet stand in signoff/pending.
 
 | Row (limit) | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -96,12 +96,12 @@ On the 1 us supply ramp gp comes within 3 mV of VDD - VREF 11.3 us (tt), 13.3 us
 
 The PTAT loop op-amp offset, which the one-point trim cannot remove, is 0.185 mV sigma with a mean of -0.15 mV over 30 mismatch samples at tt (`make ptatmm`), 0.56 mV 3 sigma against the project's own 0.45 mV, and stands in signoff/pending. The same run gives the core's I(100 C)/I(27 C) ratio as 1.2407 with a sigma of 0.0019.
 
-The drawn blocks have configurations of their own, each of kind analog: `signoff run signoff/mirror.toml` and `signoff run signoff/replica_core.toml` check DRC with the kit's KLayout deck, LVS with netgen, and one row on the extracted block at tt, ss_cold and ff_hot. The mirror copies within 0.123 to 0.198 % over 0 to 0.6 V at 0.8 and 2.5 uA (limit 0.3 %), and the replica currents stay within 0.93 to 2.21 uA (window 0.8 to 2.5 uA). `make rules` measures the LU.b tie distance and the wide-line spacing on both layouts with layout/rules.py.
+The drawn blocks have configurations of their own, each of kind analog: `signoff run signoff/mirror.toml` and `signoff run signoff/replica_core.toml` check DRC with the kit's KLayout deck, LVS with netgen, and one row on the extracted block at tt, ss_cold and ff_hot. The mirror copies within 0.123 to 0.198 % over 0 to 0.6 V at 0.8 and 2.5 uA (limit 0.3 %), and the replica currents stay within 0.93 to 2.21 uA (window 0.8 to 2.5 uA), in the same CI run. `make rules` measures the LU.b tie distance and the wide-line spacing on both layouts with layout/rules.py.
 
 | Layout | Picture |
 |---|---|
 | Mirror, 7143 um2 | doc/mirror_layout.png |
-| Replica core, 1886 um2 | doc/replica_core_layout.png |
+| Replica core, 1965 um2 | doc/replica_core_layout.png |
 
 Runs outside CI:
 
