@@ -249,11 +249,12 @@ def label_ports(cell, column, tracks, ports):
         label(cell, net, tracks[net], (low + high) / 2)
 
 
-def write(library, cell, name, with_picture=False):
-    """Write the block's GDS into build/layout/ and, when asked, its picture into doc/."""
+def write(build, name):
+    """Build the block, write its GDS into build/layout/ and, with --picture, its picture into doc/."""
+    library, cell = build()
     BUILD.mkdir(parents=True, exist_ok=True)
     path = BUILD / f"{name}.gds"
     library.write_gds(str(path))
     print(f"{name}: wrote {path}")
-    if with_picture:
+    if "--picture" in sys.argv:
         picture(library, cell, ROOT / "doc" / f"{name}_layout.png")

@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
-from devices import (METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA3, VIA4, Column, label, rect,  # noqa: E402
+from devices import (METAL4, METAL5, TOPMETAL1, TOPVIA1, VIA3, VIA4, Column, rect,  # noqa: E402
                      stack)
 
 WIDTH, LENGTH = 5, 12
@@ -80,10 +80,5 @@ def build():
     return library, cell
 
 
-def main():
-    library, cell = build()
-    devices.write(library, cell, "mirror", with_picture="--picture" in sys.argv)
-
-
 if __name__ == "__main__":
-    main()
+    devices.write(build, "mirror")

@@ -8,7 +8,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import devices  # noqa: E402
-from devices import Column, label  # noqa: E402
+from devices import Column  # noqa: E402
 
 PORTS = ["cn", "cp", "vref", "gp", "vcp", "vcn", "vdd", "vss"]
 
@@ -52,10 +52,5 @@ def build():
     return library, cell
 
 
-def main():
-    library, cell = build()
-    devices.write(library, cell, "replica_core", with_picture="--picture" in sys.argv)
-
-
 if __name__ == "__main__":
-    main()
+    devices.write(build, "replica_core")

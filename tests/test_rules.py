@@ -136,15 +136,6 @@ def test_metal2_worst_neighbour_in_both_orders(tmp_path, order):
     assert violations == 1
 
 
-def test_metal3_short_run_not_judged(tmp_path):
-    # A 0.8 um neighbour is under the 1 um run, so only the 2 um one at 0.3 um counts
-    path = write(tmp_path, [("Metal3", 0, 0, 0.5, 6), ("Metal3", 0.7, 0, 0.9, 0.8),
-                            ("Metal3", 0.8, 3, 1.0, 5)])
-    worst, violations = results(path)["M3.e"]
-    assert worst == pytest.approx(0.3)
-    assert violations == 0
-
-
 def test_metal4_very_wide_line(tmp_path):
     # 12 um wide, 12 um run at 0.5 um: meets M4.e and fails M4.f
     path = write(tmp_path, [("Metal4", 0, 0, 12, 12), ("Metal4", 12.5, 0, 13, 12)])
@@ -153,22 +144,30 @@ def test_metal4_very_wide_line(tmp_path):
     assert found["M4.f"] == (pytest.approx(0.5), 1)
 
 
-def test_wide_part_of_a_tapered_line(tmp_path):
+# Spacing cases with one rule each: shapes, rule, worst space, least violation count
+SPACING_CASES = {
+    # A 0.8 um neighbour is under the 1 um run, so only the 2 um one at 0.3 um counts
+    "metal3_short_run_not_judged": ([("Metal3", 0, 0, 0.5, 6), ("Metal3", 0.7, 0, 0.9, 0.8),
+                                     ("Metal3", 0.8, 3, 1.0, 5)], "M3.e", 0.3, 0),
     # Only the wide end of a tapered line is judged, so the 0.22 um gap beside the narrow end is not
-    path = write(tmp_path, [("Metal5", 0, 0, 3, 0.6), ("Metal5", 3, 0, 8, 0.2),
-                            ("Metal5", 3.5, 0.42, 8, 0.62), ("Metal5", 0, 0.9, 3, 1.1)])
-    worst, violations = results(path)["M5.e"]
-    assert worst == pytest.approx(0.3)
-    assert violations == 0
-
-
-def test_notch_in_one_wide_shape(tmp_path):
+    "wide_part_of_a_tapered_line": ([("Metal5", 0, 0, 3, 0.6), ("Metal5", 3, 0, 8, 0.2),
+                                     ("Metal5", 3.5, 0.42, 8, 0.62), ("Metal5", 0, 0.9, 3, 1.1)],
+                                    "M5.e", 0.3, 0),
     # A U of 1 um wide arms around a 0.2 um slot, 3 um deep
-    path = write(tmp_path, [("Metal2", 0, 0, 2.2, 1), ("Metal2", 0, 1, 1, 4),
-                            ("Metal2", 1.2, 1, 2.2, 4)])
-    worst, violations = results(path)["M2.e"]
-    assert worst == pytest.approx(0.2)
-    assert violations >= 1
+    "notch_in_one_wide_shape": ([("Metal2", 0, 0, 2.2, 1), ("Metal2", 0, 1, 1, 4),
+                                 ("Metal2", 1.2, 1, 2.2, 4)], "M2.e", 0.2, 1),
+}
+
+
+@pytest.mark.parametrize("case", SPACING_CASES)
+def test_spacing_case(tmp_path, case):
+    shapes, rule, space, least = SPACING_CASES[case]
+    worst, violations = results(write(tmp_path, shapes))[rule]
+    assert worst == pytest.approx(space)
+    if least:
+        assert violations >= least
+    else:
+        assert violations == 0
 
 
 def test_topmetal2_wide_line(tmp_path):
