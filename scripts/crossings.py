@@ -63,7 +63,7 @@ def bounds():
     return rows
 
 
-def limits():
+def verdicts():
     """Return the bounds of each row of the configuration, from its table."""
     verdicts = {}
     for table in sorted(OUT.glob("*/spec/table.md")):
@@ -93,7 +93,7 @@ def main():
              "printed nothing at that corner. Start-up is the 1 us supply ramp. The replica column",
              "gives the lower and upper of its two currents.", "",
              "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    table = limits()
+    table = verdicts()
     rows = bounds()
     missing = False
     for corner, crossing in CORNERS:

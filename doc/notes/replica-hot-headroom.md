@@ -37,6 +37,10 @@ The cascode gate line vcn is now made from a copy of the NMOS sink. XMRS has the
 | ss_cold_high | 0.340 | +0.054 | +0.283 | +0.337 | no operating point |
 | ff_cold | 0.396 | +0.062 | +0.255 | +0.305 | no operating point |
 
-The margins are taken from the schematic, and dn from the standalone run. Every replica sink and cascode is now in saturation, and the P channel's sensitivity at ss_hot and ff_hot_low fell from 0.085 and 0.065 to 0.024 and 0.032. That is still above the 0.02 row. The standalone replica alone gives the same figures, so the remaining sensitivity comes from the replica and its new line. Longer mirror devices XMRA and XMRB (6/12 um) lowered it only to 0.023, so the line's copy is not the main path. The N channel's sensitivity rose to 0.011 to 0.017 at every corner, because the sinks now run about 0.05 V above VDSAT, where their output conductance is higher. At ss_cold_high and ff_cold the psrr bench found no operating point from its guesses, which were made for the former circuit.
+The margins and sens_max are from `signoff sim benches/outside.toml psrr margins --corner ... --samples 0 --schematic` with XMNS still 14 um long, and dn from the standalone run, a scratch deck that was not kept. Every replica sink and cascode is now in saturation, and the P channel's sensitivity at ss_hot and ff_hot_low fell from 0.085 and 0.065 to 0.024 and 0.032. That is still above the 0.02 row. The standalone replica alone gives the same figures, so the remaining sensitivity comes from the replica and its new line. Longer mirror devices XMRA and XMRB (6/12 um) lowered it only to 0.023, so the line's copy is not the main path. The N channel's sensitivity rose to 0.011 to 0.017 at every corner, because the sinks now run about 0.05 V above VDSAT, where their output conductance is higher. At ss_cold_high and ff_cold the psrr bench found no operating point from its guesses, which were made for the former circuit.
 
 With the drawn core extracted, the locked corners read sens_max 0.0122 (tt), 0.0157 (ss_cold) and 0.0090 (ff_hot), all within 0.02 but with less room than before at ss_cold.
+
+## After the NMOS replica was lengthened
+
+XMNS and its copy XMRS were then lengthened to 19 um to keep the NMOS current inside its window at ff, -20 C, 1.32 V (doc/notes/replica-current-window.md). With the extracted core, sens_max is now 0.0111 (tt), 0.0123 (ss_cold) and 0.0075 (ff_hot) in run A of the README, and 0.0227 (ss_hot) and 0.0293 (ff_hot_low) in `make crossings` (doc/crossings.md). The last two stay on the pending list as crossing_psrr_hot_low.
