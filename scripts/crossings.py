@@ -56,7 +56,7 @@ def figures(bench, corner):
 def bounds():
     """Return the lower and upper bound of each row, read from the configurations."""
     rows = {}
-    for path in ("signoff/pvtmon.limits.toml", CONFIG):
+    for path in ("signoff/pvtmon.limits.toml", "signoff/mirror.toml", "signoff/replica_core.toml"):
         for spec in tomllib.loads((ROOT / path).read_text()).get("spec", []):
             if not spec.get("stretch"):
                 rows[spec["name"]] = (spec.get("min"), spec.get("max"))
