@@ -169,7 +169,7 @@ The first whole circuit was reviewed by reading its netlists, its benches and th
      - No change: the copy XMNS is held at the drain voltage of XMNF by the sink's regulating amplifier, so the copy does not move (doc/notes/ptat_core-fold-cascode-triode.md).
      - margins bench, psrr and stability at tt and ff_hot.
    * - X4
-     - Found at the crossings: at 1.32 V and -20 C the channel benches reach no operating point by Newton, and the comparator alone finds none at ff there. Start-up takes 5.7 us at both.
+     - Found at the crossings: at 1.32 V and -20 C the channel benches reach no operating point by Newton, and the comparator alone finds none at ff there. Start-up takes 5.7 us at both. At ss, 1.14 V, -20 C with bcs passives testmode finds no operating point and cmpdelay needs the transient fallback.
      - moderate
      - Not mended yet.
-     - ``make crossings``, pending (``crossing_cold_high_supply``).
+     - ``make crossings``, pending (``crossing_cold_high_supply``, ``crossing_ss_cold_bcs``).
