@@ -4,7 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/pvtmon.toml
 
-.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator ptatmm clean
+.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator ptatmm forcenormal flow clean
 
 all: rtl layout
 
@@ -68,6 +68,14 @@ ptatmm:
 # Force-mode settling from a test pin at 0 V, at ss_cold and ff_hot
 pinwait:
 	signoff sim benches/outside.toml pin_wait --corner ss_cold,ff_hot --samples 0 -j 2 --out $(BUILD)/pinwait
+
+# Force mode, the hold-off and one normal frame on transistors at typical
+forcenormal: rtl
+	signoff sim benches/outside.toml force_then_normal --corner tt --samples 0 --out $(BUILD)/forcenormal
+
+# OpenROAD flow of the sequencer, results in build/flow/
+flow:
+	bash flow/run.sh
 
 # What CI runs
 test: all

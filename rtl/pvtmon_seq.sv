@@ -61,7 +61,9 @@ module pvtmon_seq #(
     logic        ramp_hold;
     logic        cmp_meta;
     logic        cmp_sync;
-    logic        force_frame;
+    logic [1:0]  frame_mode;
+    logic [15:0] held_code;
+    logic [1:0]  held_ovf;
 
     // Synchronize comparator
     always_ff @(posedge clk or negedge rst_n) begin
@@ -102,13 +104,21 @@ module pvtmon_seq #(
             timer       <= 11'd0;
             count       <= 10'd0;
             release_req <= 1'b0;
-            force_frame <= 1'b0;
+            frame_mode  <= MODE_NORMAL;
+            held_code   <= 16'd0;
+            held_ovf    <= 2'b00;
             code_n      <= 8'd0;
             code_p      <= 8'd0;
             code_t      <= 8'd0;
             code_f      <= 8'd0;
             valid       <= 1'b0;
             ovf         <= 3'b000;
+        end else if (busy && mode != frame_mode) begin
+            // Abort the frame on any change of mode, so that valid stays low and the
+            // codes keep the last complete frame
+            state       <= IDLE;
+            channel     <= CH_T;
+            release_req <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -117,14 +127,13 @@ module pvtmon_seq #(
                     if (start && holdoff == 0 && mode == MODE_NORMAL) begin
                         state       <= SETTLE;
                         channel     <= CH_N;
-                        force_frame <= 1'b0;
+                        frame_mode  <= MODE_NORMAL;
                         timer       <= 11'd0;
                         valid       <= 1'b0;
-                        ovf         <= 3'b000;
                     end else if (start && mode == MODE_FORCE) begin
                         state       <= SETTLE;
                         channel     <= CH_F;
-                        force_frame <= 1'b1;
+                        frame_mode  <= MODE_FORCE;
                         timer       <= 11'd0;
                     end
                 end
@@ -164,21 +173,19 @@ module pvtmon_seq #(
                     state <= SETTLE;
                     timer <= 11'd0;
                     case (channel)
-                        CH_N: begin
-                            code_n  <= result(count);
-                            ovf[0]  <= count >= 10'(COUNT_MAX);
-                            channel <= CH_P;
-                        end
-                        CH_P: begin
-                            code_p  <= result(count);
-                            ovf[1]  <= count >= 10'(COUNT_MAX);
-                            channel <= CH_T;
+                        // Hold N and P until the frame completes
+                        CH_N, CH_P: begin
+                            held_code[channel[0]*8 +: 8] <= result(count);
+                            held_ovf[channel[0]]         <= count >= 10'(COUNT_MAX);
+                            channel                      <= channel + 2'd1;
                         end
                         CH_T: begin
-                            code_t  <= result(count);
-                            ovf[2]  <= count >= 10'(COUNT_MAX);
-                            valid   <= 1'b1;
-                            state   <= IDLE;
+                            code_n <= held_code[7:0];
+                            code_p <= held_code[15:8];
+                            code_t <= result(count);
+                            ovf    <= {count >= 10'(COUNT_MAX), held_ovf};
+                            valid  <= 1'b1;
+                            state  <= IDLE;
                         end
                         default: begin
                             code_f  <= result(count);
