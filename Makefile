@@ -4,7 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/pvtmon.toml
 
-.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator ptatmm forcenormal flow clean
+.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator ptatmm forcenormal flow model datasheet clean
 
 all: rtl layout
 
@@ -72,6 +72,14 @@ pinwait:
 # Force mode, the hold-off and one normal frame on transistors at typical
 forcenormal: rtl
 	signoff sim benches/outside.toml force_then_normal --corner tt --samples 0 --out $(BUILD)/forcenormal
+
+# Model records at the three corners, doc/model_records.md and its pictures
+model: rtl
+	python3 model/records.py
+
+# Datasheet curves from the benches, in doc/datasheet/
+datasheet: rtl
+	python3 scripts/datasheet_curves.py
 
 # OpenROAD flow of the sequencer, results in build/flow/
 flow:

@@ -39,6 +39,9 @@ run
 * Take the Q1 branch current from its PMOS cascode
 let icore = abs(@n.xdut.xcore.xmpac.nsg13_lv_pmos[ids])
 
+* Write the waveforms for the datasheet
+wrdata startup_wave.txt icore v(gp_err) v(vdd) v(vref)
+
 * Reference points
 * The settled current sits 2.6 to 3.9 % above VT ln8 / R1, mostly from the HBT ideality
 * factor, so the 1 % band is centred on the final current.  The final current must lie

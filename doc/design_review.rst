@@ -72,7 +72,7 @@ Second review
      - A one-point trim through the mirror counts the mirror's copy error twice (0.51 % gives 1.9 K at 100 C).
      - serious
      - Read mode now measures the sense current itself. The channel is selected, tb_force is closed and the tester holds atest at VDD, so the mirror is off and the pin supplies the current. Reading the mirror's copy through tb_read stays available as mode 3.
-     - Read mode in the RTL and the testbus. The channel bench now takes its sense currents at the end of each settle (C5 below). The model's trim with the same steps is pending (``model``).
+     - Read mode in the RTL and the testbus. The channel bench takes its sense currents at the end of each settle (C5 below). The model bench runs the tester's trim with the same steps at every corner and sample, and doc/model_records.md lists the error with and without each fix.
    * - S2
      - A core that never starts, or is held at a small current, is already within 1 % of its final current when VDD crosses 1.14 V and passes with 0 us.
      - serious
@@ -92,7 +92,7 @@ Second review
      - The first frame after force mode starts with an empty mirror gate line and reads 6 % high.
      - serious
      - After a test mode ends the sequencer keeps sel_t high and refuses start for 1000 cycles.
-     - Sequencer hold-off in the RTL. The logic bench sequence and one transistor run of it are pending (``logic_bench``).
+     - Sequencer hold-off in the RTL, checked by the logic bench (tests/logic/seq_tb.sv). One transistor run of force mode followed by a normal frame is in doc/force_then_normal.md.
 
 Third review
 ------------
@@ -173,3 +173,43 @@ The first whole circuit was reviewed by reading its netlists, its benches and th
      - moderate
      - Not mended yet.
      - ``make crossings``, pending (``crossing_cold_high_supply``, ``crossing_ss_cold_bcs``).
+
+Model and logic
+---------------
+
+The model, the logic bench and the flow were read against the specification and run at the three corners. The findings and what covers each one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A change of mode during a frame left it running: mode 1 during the P conversion counted the forced current into code_p and set valid.
+     - serious
+     - The sequencer records the frame's mode, aborts the frame on any change, and writes the three codes with valid at its end.
+     - logic bench (tests/logic/seq_tb.sv, five abort cases), doc/notes/pvtmon_seq-mode-change-abort.md.
+   * - M2
+     - The temperature current's ratio I(100 C)/I(27 C) spread by 0.3 % sigma over mismatch, 1.1 K at 100 C, because the fold mirror's mismatch moves with gm/I.
+     - serious
+     - Fold mirror 4 by 32 um (doc/notes/ptat_core-fold-mismatch-temperature.md).
+     - ptat_mismatch bench (ratio_sink), model bench samples.
+   * - M3
+     - The kit's nominal law puts I(100 C)/I(27 C) at 1.2388, the channel at 1.2406, so readings at 100 C come out 0.6 K high.
+     - moderate
+     - None. The tester applies the kit's published law (doc/notes/model-readout-law.md).
+     - model bench, doc/model_records.md.
+   * - M4
+     - The kit's HBT area mismatch moves the temperature current by about 5 % sigma, and at ss_cold 2 of 12 samples leave the window at -20 C, where the code overflows.
+     - serious
+     - Not mended yet. A larger HBT array or a shorter R1 are the candidates.
+     - model bench, pending (``pvtmon:spec:temperature_error``).
+   * - M5
+     - The logic's power at 100 MHz is about 0.77 mW from the flow's report, against the 40 uA estimated in the plan.
+     - minor
+     - None. It is reported beside the analog supply current in the datasheet.
+     - ``make flow``.

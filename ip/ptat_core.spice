@@ -34,11 +34,11 @@ XMPFC nf vcp sf vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * core cascode copy
 XMNFC nf vcn nfs vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * weak inversion cascode
-XMNF nfs nf vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-* long L, VDS set by vcn line
+XMNF nfs nf vss vss sg13_lv_nmos w=4u l=32u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* 128 um2, VDS set by vcn line. Its mismatch to XMNS moves with temperature as gm/I does
 
 * Sink the temperature current
-XMNS ts nf vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMNS ts nf vss vss sg13_lv_nmos w=4u l=32u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * matches XMNF
 XMNSC td vgcs ts vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * holds XMNS drain off isense
@@ -92,7 +92,7 @@ XMPO4 so4 vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * ibr, small gate keeps the vg pole high
 XMPO4C ibr vcp so4 vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * cascode for supply rejection
-XMNM ms nf vss vss sg13_lv_nmos w=1u l=8u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMNM ms nf vss vss sg13_lv_nmos w=4u l=32u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * ibm sink, matches XMNF
 XMNMC ibm vcn ms vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * cascode

@@ -13,8 +13,8 @@ make layout || exit 1
 status=0
 echo "test: layout rules of the drawn blocks"
 make rules || status=1
-echo "test: unit tests of the rule script"
-python3 -m pytest -q tests/test_rules.py || status=1
+echo "test: unit tests of the rule script and the model"
+python3 -m pytest -q tests/test_rules.py tests/test_model.py tests/test_comparator_runs.py || status=1
 
 # Sign off every configuration
 mkdir -p build/logs

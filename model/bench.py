@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+# Model bench: block runs, temperature error after trim, agreement with a transistor conversion
+
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from channel_runs import ChannelRuns  # noqa: E402
+from comparator_runs import run_comparator  # noqa: E402
+from pvtmon_model import (TRIM_TEMP, Channel, LinearLaw, kit_law, offset_cycles,  # noqa: E402
+                          temperature_errors, worst)
+from spice import ROOT, BlockRunError, read_echo, replica_parent, run, spiceinit  # noqa: E402
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BlockRunError(f"not set: {', '.join(missing)}")
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_SEED", ""))
+
+
+def block_runs(run_dir, header, netlist, vdd, temp):
+    """Run every block run of the model and gather its parameters."""
+    channel = ChannelRuns(run_dir, header, netlist, vdd, temp)
+    print("model: sense current against temperature", flush=True)
+    temps, sense, isense, ramp_start = channel.sense()
+    own = int(np.argmin(np.abs(temps - temp)))
+    print("model: read-mode current", flush=True)
+    read_temps, read = channel.read(isense[own])
+    print("model: mirror copy against ramp level", flush=True)
+    copy_temps, copy_levels, copy_ratio = channel.copy()
+    print("model: ramp net capacitance", flush=True)
+    cap_levels, cap_ramp, cap_lone = channel.capacitance()
+    print("model: comparator delay, pin charge and noise", flush=True)
+    comparator = run_comparator(run_dir, header, netlist, vdd)
+
+    # Ramp net in conversion: the comparator's pin takes its conversion charge, not its auto-zero load
+    cmp_temps = sorted(comparator["charge_ff"])
+    charge = np.interp(temp, cmp_temps, [comparator["charge_ff"][t] for t in cmp_temps]) * 1e-15
+    az_cap = np.interp(temp, cmp_temps, [comparator["az_cap_ff"][t] for t in cmp_temps]) * 1e-15
+    slopes = sorted({slope for _, slope in comparator["delay_ns"]})
+    delay = np.array([[comparator["delay_ns"][(t, s)] * 1e-9 for s in slopes] for t in cmp_temps])
+    noise = math.hypot(np.interp(temp, cmp_temps, [comparator["store_noise_mv"][t] for t in cmp_temps]),
+                       np.interp(temp, cmp_temps, [comparator["compare_noise_mv"][t] for t in cmp_temps]))
+    return Channel(temps=temps, sense=sense, ramp_start=ramp_start, read_temps=read_temps, read=read,
+                   copy_temps=copy_temps, copy_levels=copy_levels, copy_ratio=copy_ratio,
+                   cap_levels=cap_levels, cap_node=cap_ramp - az_cap + charge, cap_lone=float(np.mean(cap_lone)),
+                   delay_temps=np.array(cmp_temps), delay_slopes=np.array(slopes), delay=delay,
+                   noise_mv=float(noise), offset=offset_cycles())
+
+
+def transistor_conversion(run_dir, header, netlist):
+    """Run the channel bench's frame on transistors in this run's netlist and return code_t."""
+    deck = (ROOT / "benches" / "channel.sp").read_text()
+    title, body = deck.split("\n", 1)
+    replica = replica_parent(run_dir)
+    body = body.replace(".include $ROOT/ip/replica.spice", f".include {replica}")
+    if "$ROOT/ip/replica.spice" in body or f".include {replica}" not in body:
+        raise BlockRunError("the channel bench no longer includes the replica parent as expected")
+    body = body.replace("$ROOT", str(ROOT))
+    deck = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    log = run(run_dir, "transistor_frame", deck)
+    return int(read_echo(log, "code_t", 1)[0]), read_echo(log, "i_t_ua", 1)[0]
+
+
+def main():
+    run_dir, header, netlist, vdd, temp, seed = environment()
+    spiceinit(run_dir)
+    channel = block_runs(run_dir, header, netlist, vdd, temp)
+    law = kit_law()
+
+    # Temperature error after the trim, and without each of its three fixes
+    errors = temperature_errors(channel, law)
+    figures = {
+        "temp_error_c": abs(worst(errors)),
+        "temp_error_signed_c": worst(errors),
+        "temp_error_linear_law_c": abs(worst(temperature_errors(channel, LinearLaw()))),
+        "temp_error_quantized_trim_c": abs(worst(temperature_errors(channel, law, search=False))),
+        "temp_error_raw_read_c": abs(worst(temperature_errors(channel, law, read_fix=False))),
+    }
+
+    # Block figures at the corner's own temperature
+    sense = channel.sense_at(temp)
+    figures.update({
+        "i_t_ua": sense * 1e6,
+        "read_excess_trim_pct": 100 * (channel.read_at(TRIM_TEMP) / channel.sense_at(TRIM_TEMP) - 1),
+        "ratio_100_27": channel.sense_at(100) / channel.sense_at(TRIM_TEMP),
+        "ramp_extra_ff": channel.extra_cap() * 1e15,
+        "cap_cmim_pf": channel.cap_lone * 1e12,
+        "model_cycles_t": float(channel.cycles(sense, temp)[0]),
+        "code_t_model": channel.code(sense, temp),
+        "comparator_noise_mv_estimate": channel.noise_mv,
+        "jitter_lsb_estimate": channel.jitter_lsb(temp),
+    })
+
+    # Save the parameters for the records
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+              for key, value in vars(channel).items()}
+    (run_dir / "model_parameters.json").write_text(json.dumps({"figures": figures, "channel": record}, indent=1))
+
+    # Compare with a transistor conversion in plain runs only
+    if not seed:
+        print("model: transistor conversion of one frame", flush=True)
+        code, current = transistor_conversion(run_dir, header, netlist)
+        figures["code_t_transistor"] = code
+        figures["code_t_diff_lsb"] = abs(figures["code_t_model"] - code)
+    else:
+        print("model: mismatch sample, block runs only", flush=True)
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BlockRunError, RuntimeError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,232 @@
+# Channel block runs at DC and 1 MHz
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from spice import DECKS, ROOT, BlockRunError, read_echo, read_table, replica_parent, run
+
+STEER = ("@n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] + @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids]"
+         " + @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]")
+TEMP_LOW = -20.0
+TEMP_HIGH = 100.0
+TEMP_STEP = 5.0
+RAMP_STEP = 0.05
+COPY_STEP = 0.1
+VREF = 0.6
+TRIM_TEMP = 27.0
+CAP_LEVELS = (0.1, 0.3, 0.5)
+CAP_FREQUENCY = 1e6
+
+# Static states of the channel: settle (ramp on its reset switch), released ramp held, read mode
+STATES = {
+    "settle": dict(extra="", reset_v="{vdd}", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e12"),
+    "released": dict(extra="", reset_v="0", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e-3"),
+    "read": dict(extra="", reset_v="{vdd}", force_v="{vdd}", pin_v="{vdd}", pin_r="10", ramp_v="0", ramp_r="1e12"),
+}
+
+
+def temperature_legs(start):
+    """Return the sweeps from the corner's own temperature up and down, each ending on its limit."""
+    legs = []
+    for name, stop in (("up", TEMP_HIGH), ("down", TEMP_LOW)):
+        if abs(stop - start) < 1e-9:
+            continue
+        count = max(1, math.ceil(abs(stop - start) / TEMP_STEP - 1e-9))
+        step = (stop - start) / count
+        legs.append((name, start, stop, step, count + 1))
+    return legs
+
+
+def ramp_free_guesses(folder, digits=None):
+    """Copy the idle channel's guesses without the ramp net and the ramp block's nodes, rounded to
+    some digits if asked, since Newton sometimes fails from close guesses and not from rough ones."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for source in sorted((ROOT / "benches" / "nodeset").glob("idle_*.nodeset")):
+        kept = []
+        for line in source.read_text().splitlines():
+            if line.startswith(".nodeset"):
+                entries = [rounded(entry, digits) for entry in line.split()[1:]
+                           if not entry.startswith(("v(xdut.ramp)", "v(xdut.xramp."))]
+                line = ".nodeset " + " ".join(entries) if entries else ""
+            kept.append(line)
+        (folder / source.name).write_text("\n".join(kept) + "\n")
+    return folder
+
+
+def rounded(entry, digits):
+    """Round one nodeset entry, v(node)=value or v(node)={vdd-value}."""
+    if digits is None:
+        return entry
+    match = re.match(r"(v\([^)]*\))=(\{vdd-)?([-+0-9.eE]+)(\})?$", entry)
+    if not match:
+        raise BlockRunError(f"unreadable guess '{entry}'")
+    value = f"{round(float(match.group(3)), digits):g}"
+    return f"{match.group(1)}={{vdd-{value}}}" if match.group(2) else f"{match.group(1)}={value}"
+
+
+def ramp_cap_line(netlist):
+    """Return the size of the ramp's cap_cmim as written in the netlist's ramp subcircuit."""
+    text = Path(netlist).read_text()
+    body = re.search(r"^\.subckt\s+ramp\b.*?^\.ends", text, re.S | re.M | re.I)
+    if not body:
+        raise BlockRunError("the netlist has no ramp subcircuit")
+    sizes = re.findall(r"^X\S*\s+\S+\s+\S+\s+cap_cmim\s+(w=\S+\s+l=\S+)", body.group(0), re.M | re.I)
+    if len(sizes) != 1:
+        raise BlockRunError(f"the ramp subcircuit has {len(sizes)} cap_cmim devices, expected 1")
+    return sizes[0]
+
+
+class ChannelRuns:
+    """Block runs of the whole channel at one corner and sample, each in its own ngspice process."""
+
+    def __init__(self, run_dir, header, netlist, vdd, temp):
+        self.run_dir = Path(run_dir)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = float(vdd)
+        self.temp = float(temp)
+        self.replica = replica_parent(self.run_dir)
+        self.guesses = [ramp_free_guesses(self.run_dir / "guess_idle", digits=None),
+                        ramp_free_guesses(self.run_dir / "guess_rounded", digits=2)]
+        self.template = (DECKS / "channel_dc.sp").read_text()
+
+    def deck(self, state, analysis, guesses=None, **overrides):
+        values = {key: value.format(vdd=self.vdd) for key, value in dict(STATES[state], **overrides).items()}
+        return self.template.format(header=self.header, netlist=self.netlist, replica=self.replica,
+                                    root=ROOT, guesses=guesses or self.guesses[0], analysis=analysis, **values)
+
+    def run(self, name, state, analysis, **overrides):
+        """Run one analysis, trying each set of guesses in turn until Newton converges without the
+        transient fallback. Guesses only steer Newton; a run that needs the fallback still fails."""
+        failures = []
+        for guesses in self.guesses:
+            try:
+                return run(self.run_dir, name, self.deck(state, analysis, guesses=guesses, **overrides))
+            except BlockRunError as error:
+                if "transient fallback" not in str(error):
+                    raise
+                failures.append(guesses.name)
+        raise BlockRunError(f"{name}: no operating point by Newton from {', '.join(failures)}")
+
+    def keep_state(self, name):
+        """Add the state that a run wrote with wrnodev as guesses for the runs after it."""
+        state = self.run_dir / f"{name}.ic"
+        if not state.exists():
+            return
+        folder = self.run_dir / f"guess_{name}"
+        folder.mkdir(exist_ok=True)
+        seeds = [".nodeset " + line[4:] for line in state.read_text().splitlines()
+                 if line.startswith(".ic ") and "xdut.ramp" not in line and "xdut.xramp." not in line]
+        for corner in ("tt", "ss_cold", "ff_hot"):
+            (folder / f"idle_{corner}.nodeset").write_text("\n".join(seeds) + "\n")
+        self.guesses.insert(1, folder)
+
+    def sense(self):
+        """Sense current and isense at the end of a settle, -20 to 100 C."""
+        temps, currents, levels, starts = [], [], [], []
+        for leg, start, stop, step, count in temperature_legs(self.temp):
+            name = f"sense_{leg}"
+            # The state at the end of the sweep serves as guesses for the later runs
+            analysis = (f"dc temp {start:g} {stop + step / 100:.10g} {step:.10g}\n"
+                        f"let isense = {STEER}\n"
+                        f"wrdata {name}.txt isense v(xdut.isense) v(xdut.ramp)\n"
+                        f"wrnodev settle_state.ic")
+            self.run(name, "settle", analysis)
+            if len(self.guesses) == 2:
+                self.keep_state("settle_state")
+            table = read_table(self.run_dir / f"{name}.txt", 3, count)
+            temps += list(table[:, 0])
+            currents += list(table[:, 1])
+            levels += list(table[:, 3])
+            starts += list(table[:, 5])
+        return sorted_by_temperature(temps, currents, levels, starts)
+
+    def read(self, isense_level):
+        """Current through the pin in read mode, pin at VDD, from the corner's temperature to the trim's."""
+        # Close the force gate with the pin at isense and raise the pin to VDD at the corner's own
+        # temperature, since Newton fails on read mode from the idle guesses. That state then
+        # seeds the sweep to the trim temperature.
+        steps = 24
+        step = (self.vdd - isense_level) / steps
+        analysis = (f"dc vpin {isense_level:.6f} {self.vdd + step / 100:.6f} {step:.8f}\n"
+                    f"wrdata read_pin.txt i(vpin)\n"
+                    f"wrnodev read_state.ic")
+        self.run("read_pin", "read", analysis, pin_v=f"{isense_level:.6f}")
+        table = read_table(self.run_dir / "read_pin.txt", 1, steps + 1)
+        if abs(table[-1, 0] - self.vdd) > 1e-6:
+            raise BlockRunError("read_pin: the pin sweep did not end at VDD")
+        if abs(self.temp - TRIM_TEMP) < 1e-9:
+            return np.array([self.temp]), np.array([-table[-1, 1]])
+
+        state = self.run_dir / "read_state.ic"
+        if not state.exists():
+            raise BlockRunError("read_pin: no read-mode state was written")
+        seeds = [".nodeset " + line[4:] for line in state.read_text().splitlines() if line.startswith(".ic ")]
+        if len(seeds) < 50:
+            raise BlockRunError(f"read_pin: only {len(seeds)} nodes in the read-mode state")
+        (self.run_dir / "read_state.nodeset").write_text("\n".join(seeds) + "\n")
+        count = max(1, math.ceil(abs(TRIM_TEMP - self.temp) / TEMP_STEP - 1e-9))
+        tstep = (TRIM_TEMP - self.temp) / count
+        analysis = (f"dc temp {self.temp:g} {TRIM_TEMP + tstep / 100:.10g} {tstep:.10g}\n"
+                    f"wrdata read_trim.txt i(vpin)")
+        deck = re.sub(r'^\.include "[^"]*idle_\w+\.nodeset"$', '.include "read_state.nodeset"',
+                      self.deck("read", analysis), flags=re.M)
+        run(self.run_dir, "read_trim", deck)
+        table = read_table(self.run_dir / "read_trim.txt", 1, count + 1)
+        return sorted_by_temperature(list(table[:, 0]), list(-table[:, 1]))
+
+    def copy(self):
+        """Current into the held ramp net against the sense current, over ramp level and temperature."""
+        # One temperature sweep a ramp level, since a nested sweep loses Newton on its restarts
+        levels = np.round(np.arange(0, VREF + RAMP_STEP / 2, COPY_STEP), 6)
+        temps, ratios = None, []
+        for level in levels:
+            found, row = [], []
+            for leg, start, stop, step, count in temperature_legs(self.temp):
+                name = f"copy_{round(level * 1000)}mv_{leg}"
+                analysis = (f"dc temp {start:g} {stop + step / 100:.10g} {step:.10g}\n"
+                            f"let isense = {STEER}\n"
+                            f"wrdata {name}.txt i(vramp) isense")
+                self.run(name, "released", analysis, ramp_v=f"{level:g}")
+                table = read_table(self.run_dir / f"{name}.txt", 2, count)
+                found += list(table[:, 0])
+                row += list(table[:, 1] / table[:, 3])
+            merged = sorted_by_temperature(found, row)
+            if temps is not None and not np.allclose(temps, merged[0]):
+                raise BlockRunError("the copy sweeps disagree on their temperatures")
+            temps = merged[0]
+            ratios.append(merged[1])
+        return temps, levels, np.array(ratios).T
+
+    def capacitance(self):
+        """Ramp net and a lone cap_cmim of the ramp's size at 1 MHz, ramp released, az high."""
+        size = ramp_cap_line(self.netlist)
+        ramp = []
+        for level in CAP_LEVELS:
+            name = f"cap_{round(level * 1000)}mv"
+            analysis = (f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}\n"
+                        f"let cap = abs(imag(i(vramp))) / (2*pi*{CAP_FREQUENCY:g})\n"
+                        f"echo \"ramp_cap = $&cap\"")
+            ramp += read_echo(self.run(name, "released", analysis, ramp_v=f"{level:g}"), "ramp_cap", 1)
+
+        # The capacitor alone, in a deck of its own
+        sources = "\n".join(f"Vlone{index} lone{index} 0 {level:g} ac 1\nXlone{index} lone{index} 0 cap_cmim {size}"
+                            for index, level in enumerate(CAP_LEVELS))
+        measures = "\n".join(f"let cap = abs(imag(i(vlone{index}))) / (2*pi*{CAP_FREQUENCY:g})\n"
+                             f"echo \"lone_cap = $&cap\"" for index in range(len(CAP_LEVELS)))
+        deck = (f"Model block runs, ramp capacitor alone\n.include \"{self.header}\"\n.include \"{self.netlist}\"\n"
+                f"{sources}\n.control\nac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}\n{measures}\n.endc\n.end\n")
+        alone = read_echo(run(self.run_dir, "cap_lone", deck), "lone_cap", len(CAP_LEVELS))
+        return np.array(CAP_LEVELS), np.array(ramp), np.array(alone)
+
+
+def sorted_by_temperature(temps, *columns):
+    """Merge the two legs, dropping the corner's own temperature where both hold it."""
+    order = np.argsort(temps)
+    temps = np.array(temps)[order]
+    keep = np.concatenate(([True], np.diff(temps) > 1e-6))
+    return (temps[keep],) + tuple(np.array(column)[order][keep] for column in columns)

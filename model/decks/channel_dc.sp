@@ -1,0 +1,50 @@
+Model block runs, channel at DC
+.include "{header}"
+.include "{netlist}"
+.include "{replica}"
+.include "{root}/ip/pvtmon.spice"
+
+* Operating-point guesses of the idle channel, picked by the kit's process parameter
+* The copies leave out the ramp net, which some runs hold elsewhere.
+.if (sg13g2_lv_nmos_ctl < 1.0)
+.include "{guesses}/idle_ss_cold.nodeset"
+.elseif (sg13g2_lv_nmos_ctl > 1.3)
+.include "{guesses}/idle_ff_hot.nodeset"
+.else
+.include "{guesses}/idle_tt.nodeset"
+.endif
+
+* More Newton iterations before ngspice gives up on a mismatch sample
+.options method=gear reltol=1e-4 itl1=500
+
+* Supply, reference and static controls, temperature channel selected
+Vdd vdd 0 {{vdd}}
+Vref vref 0 0.6
+Vsel_n sel_n 0 0
+Vsel_p sel_p 0 0
+Vsel_t sel_t 0 {{vdd}}
+Vramp_rst ramp_rst 0 {reset_v}
+Vaz az 0 {{vdd}}
+Vtb_force tb_force 0 {force_v}
+Vtb_read tb_read 0 0
+Ccmp cmp 0 5f
+
+* Tester pin, floating except in read mode
+Vpin pin 0 {pin_v}
+Rpin pin atest {pin_r}
+Cat atest 0 10p
+
+Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+
+* Ramp net held, or left to the reset switch through a large resistor
+Vramp ramp_hold 0 {ramp_v} ac 1
+Rramp ramp_hold xdut.ramp {ramp_r}
+
+{extra}
+
+.control
+set noaskquit
+save i(vpin) i(vramp) v(xdut.isense) v(xdut.ramp) @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
+{analysis}
+.endc
+.end

@@ -1,0 +1,160 @@
+# Tests of the conversion and temperature model
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT / "model"))
+
+from pvtmon_model import (F_CLK, READ_EXCESS, VREF, Channel, KitLaw, LinearLaw, kit_law,  # noqa: E402
+                          offset_cycles, readout, temperature_errors, transition_capacitance, worst)
+from spice import BlockRunError, check_log, read_echo, read_table  # noqa: E402
+
+LAW = KitLaw(tc1=170e-6, tc2=0.4e-6, tnf=1.5e-4)
+
+
+def ideal_channel(cap=3e-12, delay=10e-9, current_27=1.0e-6, law=LAW, read_excess=READ_EXCESS, offset=2):
+    """A channel whose current follows the law exactly, with a perfect copy and a flat capacitance.
+    The comparator's delay of one cycle is what the sequencer's fixed count assumes besides the
+    synchronizer, so the codes follow the ideal law."""
+    temps = np.linspace(-20, 100, 25)
+    sense = current_27 * law.current(temps) / law.current(27.0)
+    levels = np.linspace(0, VREF, 7)
+    return Channel(temps=temps, sense=sense, ramp_start=np.zeros_like(temps),
+                   read_temps=temps, read=sense * (1 + read_excess),
+                   copy_temps=temps, copy_levels=levels, copy_ratio=np.ones((len(temps), len(levels))),
+                   cap_levels=np.array([0.1, 0.3, 0.5]), cap_node=np.full(3, cap), cap_lone=cap,
+                   delay_temps=np.array([-20.0, 27.0, 100.0]), delay_slopes=np.array([0.2, 0.45, 0.95]),
+                   delay=np.full((3, 3), delay), noise_mv=0.5, offset=offset)
+
+
+# Conversion law
+def test_code_of_a_known_ramp():
+    # 3 pF, 0.6 V and 1 uA take 1.8 us, 180 cycles. The 10 ns delay adds one, the release on the
+    # falling edge rounds, the synchronizer adds one and the sequencer subtracts two.
+    channel = ideal_channel()
+    assert channel.cycles(1e-6, 27.0)[0] == pytest.approx(181.0, abs=1e-6)
+    assert channel.code(1e-6, 27.0) == 180
+    assert channel.code(2e-6, 27.0) == 90
+    assert channel.code(0.5e-6, 27.0) == 255
+
+
+def test_copy_ratio_and_capacitance_enter_the_ramp():
+    channel = ideal_channel(delay=0.0)
+    channel.copy_ratio = channel.copy_ratio * 0.99
+    channel.cap_node = channel.cap_node * 1.02
+    assert channel.ramp_time(1e-6, 27.0)[0] == pytest.approx(1.8e-6 * 1.02 / 0.99, rel=1e-9)
+
+
+def test_offset_read_from_the_rtl():
+    assert offset_cycles() == 2
+
+
+def test_delay_interpolates_in_temperature_and_slope():
+    channel = ideal_channel()
+    channel.delay = np.array([[9e-9, 8e-9, 7e-9], [10e-9, 9e-9, 8e-9], [12e-9, 11e-9, 10e-9]])
+    assert channel.delay_at(27.0, 0.45)[0] == pytest.approx(9e-9)
+    assert channel.delay_at(63.5, 0.45)[0] == pytest.approx(10e-9)
+    assert channel.delay_at(-20.0, 0.95)[0] == pytest.approx(7e-9)
+
+
+# Readout and trim
+def test_readout_inverts_the_law():
+    scale = 150 * LAW.current(27.0)
+    for temp in (-20.0, 27.0, 100.0):
+        code = scale / LAW.current(temp)
+        assert readout([code], scale, LAW)[0] == pytest.approx(temp, abs=0.02)
+
+
+def test_trim_finds_the_capacitance():
+    for cap in (2.7e-12, 3.3e-12):
+        found = transition_capacitance(ideal_channel(cap=cap))
+        assert found == pytest.approx(cap, rel=6e-4)
+
+
+def test_ideal_channel_reads_within_half_a_count():
+    channel = ideal_channel()
+    errors = temperature_errors(channel, LAW)
+    # Half a count at the smallest code, plus the 0.05 % step of the search, in kelvin
+    smallest = channel.code(channel.sense_at(100.0), 100.0)
+    bound = (0.5 / smallest + 5e-4) * (100 + 273.15) * 1.05
+    assert abs(worst(errors)) < bound
+    assert abs(worst(errors)) > 0.3
+
+
+def test_linear_law_reads_low_when_hot():
+    errors = temperature_errors(ideal_channel(), LinearLaw())
+    # Average over several counts, so that the quantization drops out
+    assert np.mean(errors[-400:]) < -0.5
+
+
+def test_read_excess_correction_has_the_right_sign():
+    channel = ideal_channel(read_excess=READ_EXCESS)
+    fixed = temperature_errors(channel, LAW)
+    raw = temperature_errors(channel, LAW, read_fix=False)
+    assert np.mean(raw[-400:]) < np.mean(fixed[-400:]) - 0.3
+
+
+def test_doubled_capacitance_is_not_a_trim_error():
+    single = worst(temperature_errors(ideal_channel(cap=1.5e-12, current_27=0.5e-6), LAW))
+    double = worst(temperature_errors(ideal_channel(cap=3e-12, current_27=1e-6), LAW))
+    assert abs(single) < 3 and abs(double) < 3
+
+
+def test_worst_keeps_the_sign_in_both_orders():
+    assert worst([1.0, -2.0]) == -2.0
+    assert worst([-2.0, 1.0]) == -2.0
+    assert worst([2.0, -1.0]) == 2.0
+    assert worst([-1.0, 2.0]) == 2.0
+    with pytest.raises(ValueError):
+        worst([1.0, float("nan")])
+    with pytest.raises(ValueError):
+        worst([])
+
+
+# Kit law from the model files
+def test_kit_law_from_model_files():
+    law = kit_law(CASES)
+    assert (law.tc1, law.tc2, law.tnf) == (170e-6, 0.4e-6, 1.5e-4)
+    assert law.current(100.0) / law.current(27.0) == pytest.approx(1.2432 * 0.99646, rel=2e-4)
+
+
+def test_kit_law_missing_term_fails():
+    with pytest.raises(ValueError):
+        kit_law(CASES / "no_tnf")
+
+
+# Block-run outputs
+def test_table_reads_good_output():
+    table = read_table(CASES / "sense_good.txt", 2, 2)
+    assert table[1, 1] == pytest.approx(1.1019929369e-06)
+
+
+@pytest.mark.parametrize("name", ["sense_garbled.txt", "sense_short_row.txt", "missing.txt"])
+def test_table_rejects_bad_output(name):
+    with pytest.raises(BlockRunError):
+        read_table(CASES / name, 2)
+
+
+def test_table_rejects_wrong_row_count():
+    with pytest.raises(BlockRunError):
+        read_table(CASES / "sense_good.txt", 2, 3)
+
+
+def test_echo_reads_and_rejects():
+    good = (CASES / "cap_good.log").read_text()
+    assert read_echo(good, "ramp_cap", 1) == [3.0277e-12]
+    with pytest.raises(BlockRunError):
+        read_echo(good, "lone_cap", 2)
+    with pytest.raises(BlockRunError):
+        read_echo((CASES / "cap_garbled.log").read_text(), "ramp_cap", 1)
+
+
+def test_transient_fallback_fails():
+    with pytest.raises(BlockRunError):
+        check_log((CASES / "transient_op.log").read_text(), "cap")
+    check_log((CASES / "cap_good.log").read_text(), "cap")

@@ -64,7 +64,15 @@ Each conversion selects its channel and holds ramp_rst and az high for 400 cycle
 
 In force mode (mode 1) tb_force closes at once and no channel is selected. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF) before asserting start; the result appears in code_f. From a pin resting at 0 V the force-mode current comes within 0.05 % of its final value, one step of the calibration search, 8.4 to 10.1 us after force mode is set with 15 pF, 35 to 40 us with 50 pF and 72 to 81 us with 100 pF, counting the 4 us settle of the conversion (`make pinwait`, benches/pin_wait.sp at ss_cold and ff_hot on 2026-12-25). In read mode (mode 2) the channel given by read_sel is selected and tb_force is closed. Hold atest at VDD, so that the mirror is off and the pin supplies the sense current, and measure that current. The first reading after entering read mode must wait at least 5 us while the mirror's gate line turns off (0.1 % at 4 us at tt); a change of read_sel then needs about 1.5 us. Mode 3 connects the ramp to atest with the ramp released, for reading the mirror's copy at 0.3 V. After any test mode the sequencer keeps sel_t high and ignores start for 1000 cycles, so that the first frame starts with a charged gate line. After power-up, hold rst_n low for at least 20 us after VDD crosses 1.14 V, then wait 1000 cycles with sel_t high before the first start. The PTAT core settles within 4.5 us and gp within 3 mV of VDD - VREF within 14.1 us at the worst corner and ramp (startup bench, see Results), and the sequencer has no count of its own after reset because reset may end before the supply is up.
 
+A start while busy is ignored. A change of mode while a frame runs aborts it: valid stays low, the codes keep the last complete frame, and the 1000-cycle hold-off starts. code_n, code_p, code_t and ovf are written together with valid at the end of the T conversion.
+
+## Model
+
+model/ holds the model of conversion and temperature error. The command bench `model` (model/bench.py) runs block runs of the channel at the corner and mismatch sample that signoff gives it: the temperature channel's sense current from -20 to 100 C, the read-mode pin current, the mirror's copy against the ramp level, the ramp net's capacitance, and the comparator's delay against slope, input charge and noise (model/comparator_runs.py). model/pvtmon_model.py turns them into codes as the sequencer counts them, runs the tester's trim at 27 C, and reads the temperature back through the kit's nominal law. It prints temp_error_c and, in plain runs only, code_t_diff_lsb against a transistor frame of the same netlist. The comparator noise that it prints is an estimate from .noise, because ngspice has no periodic noise analysis.
+
 ## Results
+
+The datasheet for integrators is doc/datasheet.md.
 
 Run A is `signoff run signoff/pvtmon.toml` in the working tree at commit 0791c55 on 2026-12-25. The mirror and the replica core are simulated from their Magic extraction in every bench; the other blocks are schematic netlists with junction areas and estimated wire loads. The CI run of commit 5592a15 on a clean clone (.ci/run, 15 min wall time on 8 cores) repeated every row and agrees with these figures to the digits shown. Rows not met yet stand in signoff/pending.
 
@@ -81,8 +89,13 @@ Run A is `signoff run signoff/pvtmon.toml` in the working tree at commit 0791c55
 | startup (5 us, ramps 1 us to 1 ms) | startup.t_start_us, worst ramp (1 us) | 4.01 us | 4.49 us | 2.96 us (10 us ramp) |
 | phase_margin (55 deg) | stability.pm_min_deg, three loops | 74.5 deg | 70.7 deg | 65.1 deg |
 | logic_reset (0) | logic.reset_unknowns | 0 | | |
-| temperature_error, model_agreement | model | not built | | |
-| logic_bench, flow rows | logic, flow | not built | | |
+| logic_bench (0) | logic.failures, 23 cases against the channel model | 0 | | |
+| temperature_error (3 K, 3 sigma of 12 samples) | model.temp_error_c | 3.95 K, not met | 2 samples of 12 overflow at -20 C, not met | 3.2 K over 9 samples, not met |
+| model_agreement (1 LSB) | model.code_t_diff_lsb | 1 (167 against 168) | 1 | 1 |
+| flow_setup_slack, flow_hold_slack (0 ns) | flow, slow and fast libraries, 5 % derate | 1.466 ns, 0.137 ns | | |
+| flow_route (0) | flow.route_violations | 0 | | |
+
+The model, logic and flow rows above come from the lead runs of 2026-12-25 named in doc/model_records.md, doc/notes/model-temperature-error.md and the flow's own report (`make flow`), not from run A. The fold mirror of the PTAT core was resized after run A (doc/notes/ptat_core-fold-mismatch-temperature.md); start-up, phase margin and psrr were run again and did not move.
 
 Codes of one frame in run A, against the count expected from the sense current at the end of each settle and the corner's ramp capacitance:
 
@@ -112,6 +125,10 @@ Runs outside CI:
 | `make pinwait` | Force-mode settling from a test pin at 0 V with 15, 50 and 100 pF |
 | `make comparator` | Comparator shift under ripple, auto-zero settling and delay at the three corners |
 | `make margins` | Saturation margin of every sink and cascode on the schematic |
+| `make model` | The model at the three corners, doc/model_records.md and the model's pictures in doc/datasheet/ |
+| `make datasheet` | The bench curves of the datasheet in doc/datasheet/ |
+| `make forcenormal` | Force mode, the hold-off and one normal frame on transistors, recorded in doc/force_then_normal.md |
+| `make flow` | The OpenROAD flow of the sequencer at the slow and fast libraries |
 
 ## Building and testing
 

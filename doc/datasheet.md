@@ -1,0 +1,148 @@
+# EmergePVTMonitor datasheet
+
+EmergePVTMonitor is an on-die process and temperature monitor for IHP SG13G2 at 1.2 V. It reports NMOS drive, PMOS drive and die temperature as three 8-bit codes, for an adaptive bias loop that needs the three quantities apart. Each code comes from a single-slope conversion of one sense current: a 1:1 cascode mirror copies the current onto a 3.0 pF cap_cmim ramp, and the sequencer counts 100 MHz cycles until an auto-zeroed comparator sees the ramp reach the 0.6 V reference. A production tester calibrates the temperature scale at wafer sort with one trim point.
+
+## Block diagram
+
+    vref ──────┬──────────────────────────┬───────────────┐
+               │                          │               │
+    ┌──────────┴─┐         isense  ┌──────┴───┐  ramp  ┌──┴────────┐  cmp  ┌────────────┐
+    │ replica    ├───────────┬────▶│ mirror   ├──┬────▶│comparator ├──────▶│ pvtmon_seq │──▶ codes
+    │ + gatebias │           │     └──────────┘  │     └───────────┘       │ (logic)    │
+    └────────────┘           │                   │ ramp (cap, reset)       └─────┬──────┘
+    ┌────────────┐  PTAT     │     ┌──────────┐  │                               │ sel_*, ramp_rst, az,
+    │ ptat_core  ├───────────┴────▶│ testbus  ├──┘                               │ tb_force, tb_read
+    │ + opamp    │  bias currents  └────┬─────┘                                  ▼
+    └────────────┘  to every block      └── atest pin                    analog control inputs
+
+The analog channel is ip/pvtmon.spice. The sequencer pvtmon_seq (rtl/pvtmon_seq.sv) is synthesisable SystemVerilog. The mirror and the replica core are drawn in common centroid (doc/mirror_layout.png, doc/replica_core_layout.png).
+
+## Ports
+
+| Port of pvtmon | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal |
+| vref | input | 0.6 V reference, gates only |
+| atest | analog | Test pin |
+| sel_n, sel_p, sel_t | input | One-hot channel steering |
+| ramp_rst | input | High holds the ramp at 0 V |
+| az | input | High auto-zeroes the comparator |
+| tb_force, tb_read | input | Test-bus switches |
+| cmp | output | Comparator output |
+
+| Port of pvtmon_seq | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | 100 MHz clock, asynchronous active-low reset |
+| start | input | Starts a frame (mode 0) or a force-mode conversion (mode 1) |
+| mode[1:0] | input | 0 normal, 1 force, 2 read the sense current, 3 read the mirror's copy |
+| read_sel[1:0] | input | Channel on the test pin in modes 2 and 3 (0 N, 1 P, 2 T) |
+| cmp | input | From pvtmon, synchronized by two flops |
+| sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read | output | To pvtmon |
+| code_n, code_p, code_t, code_f | output | Codes, 255 on overflow |
+| valid, busy, ovf[2:0] | output | Frame complete, conversion running, overflow of N, P, T |
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.14 to 1.32 V |
+| Die temperature | -20 to 100 C |
+| Reference | 0.6 V |
+| Clock | 100 MHz |
+| Sense currents | 0.8 to 2.5 uA |
+
+## Conversion law
+
+    N = C_ramp * VREF * f_clk / I_sense
+
+C_ramp is 3.0 pF at typical and 2.7 to 3.3 pF over the capacitor corners. The ramp net carries 27 to 31 fF beyond the cap_cmim, mostly the mirror's drain and wiring, and 5.5 fF of comparator input charge during the ramp (model bench, doc/model_records.md). The ramp is released on a falling clock edge, so the count rounds. The sequencer subtracts 2 counts for its synchronizer and the comparator's mean delay of 7 to 13 ns.
+
+The temperature code falls with temperature as R(T) / (NF(T) · T), where R(T) is the kit's nominal rppd law (tc1 170 ppm/K, tc2 0.4 ppm/K²) and NF(T) the npn13G2 emission coefficient (tnf 1.5e-4 /K). Read the temperature through that law after the trim below.
+
+![code against temperature](datasheet/code_t_temperature.png)
+
+code_t against die temperature at the three corners, from the model with the parameters of its plain runs (`make model`, doc/model_records.md).
+
+## Timing
+
+| Interval | Value |
+|---|---|
+| Settle with the channel selected, az and ramp_rst high | 400 cycles (4 us) |
+| az low before the ramp is released | 4 cycles |
+| Ramp to the crossing | 65 to 250 cycles |
+| Frame of N, P and T | about 15 to 20 us |
+| Hold-off after any test mode, start ignored and sel_t high | 1000 cycles |
+| rst_n low after VDD crosses 1.14 V | at least 20 us |
+| PTAT core settled after VDD crosses 1.14 V | 4.5 us at the worst corner |
+
+A frame starts on start in mode 0 and ends with valid high. code_n, code_p, code_t and ovf are written together with valid when the T conversion ends, so the codes always come from one complete frame. A start while busy is ignored. A change of mode while busy aborts the frame: valid stays low, the codes keep the last complete frame, and the 1000-cycle hold-off starts.
+
+![start-up](datasheet/startup.png)
+
+PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, `make datasheet`). The curves were drawn before the fold mirror of the PTAT core was resized. The start-up bench run afterwards gives 4.01, 4.49 and 2.21 us at tt, ss_cold and ff_hot, as before.
+
+## Performance
+
+Figures from the CI run of the commit that carries this datasheet and from run A of the README, as each row says. Extracted means the mirror and the replica core from their Magic extraction in a channel of schematic blocks with estimated wire loads.
+
+| Row (limit) | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Conversion error (3 %) | 1.02 % | 1.02 % | 0.36 % | transistors, extracted, run A |
+| Conversion error over 8 mismatch samples (3 %, 3 sigma) | 2.13 % | | | transistors, extracted, run A |
+| Supply current while converting (140 uA at tt) | 57.2 uA | 38.9 uA | 86.6 uA | transistors, extracted, run A |
+| Supply sensitivity (0.02) | 0.0111 | 0.0123 | 0.0075 | transistors, schematic lead run after the fold change |
+| Ripple shift, worst channel (0.5 %) | 0.15 % | 0.49 % | 0.06 % | transistors, extracted, run A |
+| Test-mode code at 1 uA (3 %) | 0.97 % | 0.90 % | 1.04 % | transistors, extracted, run A |
+| Start-up (5 us) | 4.01 us | 4.49 us | 2.21 us | transistors, lead run after the fold change |
+| Phase margin (55 deg) | 74.5 deg | 70.7 deg | 65.1 deg | transistors, lead run after the fold change |
+| Temperature error after trim (3 K, 12 samples, 3 sigma) | 3.95 K | not met, overflow at -20 C in 2 samples | 3.2 K over 9 samples | model, not met |
+| Model against transistors, code_t (1 LSB) | 1 | 1 | 1 | model and transistors, extracted |
+
+The temperature row is not met. The worst error of each sample holds half a count of the 8-bit reading (1.4 K at 100 C at tt, 1.7 K at ff_hot) and about 0.6 K from the readout law, and the mismatch spread of the PTAT core adds 0.45 to 0.7 K sigma. doc/notes/model-temperature-error.md has the attempts.
+
+![temperature error](datasheet/temperature_error.png)
+
+Temperature error after the trim at 27 C against die temperature, plain model runs at the three corners (`make model`). The sawtooth is the reading's quantization.
+
+![code against current](datasheet/code_current.png)
+
+Code against C_ramp · VREF · f_clk / I over the 0.8 to 2.5 uA window at each corner's own temperature, from the model (`make model`). The offset of about 1 % is the ramp net's charge beyond the cap_cmim.
+
+![mirror copy error](datasheet/mirror_copy.png)
+
+Copy error of the extracted mirror against its output voltage at 0.8 and 2.5 uA (`make datasheet`, the mirror bench with sweeps to 0.9 V). It stays within 0.2 % up to the 0.6 V ramp top.
+
+![ripple phase](datasheet/ripple_phase.png)
+
+Crossing-time shift under a 30 mV pp, 25.3 MHz supply square wave against its phase at the release, each channel at the three corners (`make datasheet`, ripple bench). Run before the fold mirror was resized.
+
+## Comparator noise
+
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise. The model bench takes the noise sampled on the offset store at the end of auto-zero and the noise of the comparison at the trip point, integrated over the comparator's bandwidth. The estimate is 0.42 to 0.70 mV rms input-referred, which is 0.08 to 0.28 LSB rms of crossing-time jitter on the temperature channel (doc/model_records.md).
+
+## Test modes
+
+| Mode | Controls | Tester |
+|---|---|---|
+| 1, force | tb_force closed, no channel selected, result in code_f | Sinks a current from atest |
+| 2, read | Channel read_sel selected, tb_force closed, ramp held | Holds atest at VDD and measures the current |
+| 3, read copy | Ramp released, tb_read closed, channel read_sel selected | Holds atest at 0.3 V and measures the mirror's copy |
+
+In read mode the pin reads the sense current itself, 0.08 to 0.43 % above the current that the conversion uses, because isense sits near VDD. The typical excess is 0.189 % at 27 C.
+
+## Calibration at wafer sort
+
+The one-point trim uses no quantized code. At a chuck temperature of 27 C:
+
+1. Hold rst_n low for at least 20 us after VDD crosses 1.14 V, release it, and wait 1000 cycles.
+2. Set mode 1. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF), then assert start and read code_f.
+3. Raise the current in 0.05 % steps, with a conversion at each step, until code_f changes from its first value n. With I_x the first current that gives the new code, take C = (n - 0.5) · I_x / (VREF · f_clk).
+4. Set mode 2 with read_sel = 2, hold atest at VDD, wait 5 us, and measure the pin current I_read. Take I_27 = I_read / 1.00189.
+5. Store K = C · VREF · f_clk / I_27 · NF(27 C) · 300.15 K / R(27 C).
+6. Return to mode 0 and wait 1000 cycles before the first frame.
+
+In use, a reading N gives the temperature T that solves R(T) / (NF(T) · T) = N / K with the kit's nominal law. The model runs this trim at every corner and sample. Without the transition search, with the 1/T law, or without the read-mode correction, the error changes as doc/model_records.md lists.
+
+## Logic
+
+pvtmon_seq has 96 flip-flops. It goes through the kit's stock OpenROAD flow (flow/run.sh) with no violation after routing and positive setup and hold slack at the slow and fast libraries with a 5 % derate. The flow's power report at 100 MHz with the typical library and 10 % input activity is about 0.6 to 0.8 mW, about 600 uA from a 1.2 V digital supply, beside 57 uA for the analog channel at tt.
