@@ -12,7 +12,7 @@ STEER = ("@n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] + @n.xdut.xrep.xmsp1.nsg13_lv_nm
          " + @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]")
 TEMP_LOW = -20.0
 TEMP_HIGH = 100.0
-TEMP_STEP = 5.0
+TEMP_STEP = 2.5
 RAMP_STEP = 0.05
 COPY_STEP = 0.1
 VREF = 0.6
@@ -68,6 +68,16 @@ def rounded(entry, digits):
     return f"{match.group(1)}={{vdd-{value}}}" if match.group(2) else f"{match.group(1)}={value}"
 
 
+def typical_guesses(folder, source):
+    """Put the typical corner's guesses under every corner's name, for runs that start at 27 C."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (Path(source) / "idle_tt.nodeset").read_text()
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        (folder / f"idle_{corner}.nodeset").write_text(text)
+    return folder
+
+
 def ramp_cap_line(netlist):
     """Return the size of the ramp's cap_cmim as written in the netlist's ramp subcircuit."""
     text = Path(netlist).read_text()
@@ -92,6 +102,10 @@ class ChannelRuns:
         self.replica = replica_parent(self.run_dir)
         self.guesses = [ramp_free_guesses(self.run_dir / "guess_idle", digits=None),
                         ramp_free_guesses(self.run_dir / "guess_rounded", digits=2)]
+        self.typical = typical_guesses(self.run_dir / "guess_typical", self.guesses[0])
+        # Some mismatch samples find no operating point at a hot or cold corner from its own
+        # guesses, yet reach it by sweeping from 27 C, so every sweep may start there instead
+        self.starts = [(self.temp, None)] + ([(TRIM_TEMP, self.typical)] if self.temp != TRIM_TEMP else [])
         self.template = (DECKS / "channel_dc.sp").read_text()
 
     def deck(self, state, analysis, guesses=None, **overrides):
@@ -99,11 +113,11 @@ class ChannelRuns:
         return self.template.format(header=self.header, netlist=self.netlist, replica=self.replica,
                                     root=ROOT, guesses=guesses or self.guesses[0], analysis=analysis, **values)
 
-    def run(self, name, state, analysis, **overrides):
+    def run(self, name, state, analysis, first=None, **overrides):
         """Run one analysis, trying each set of guesses in turn until Newton converges without the
         transient fallback. Guesses only steer Newton; a run that needs the fallback still fails."""
         failures = []
-        for guesses in self.guesses:
+        for guesses in ([first] if first else []) + self.guesses:
             try:
                 return run(self.run_dir, name, self.deck(state, analysis, guesses=guesses, **overrides))
             except BlockRunError as error:
@@ -125,42 +139,65 @@ class ChannelRuns:
             (folder / f"idle_{corner}.nodeset").write_text("\n".join(seeds) + "\n")
         self.guesses.insert(1, folder)
 
+    def sweep(self, name, state, make_analysis, rows, **overrides):
+        """Run both temperature legs of a sweep, from the corner's temperature or else from 27 C,
+        and return the two legs' output tables."""
+        failures = []
+        for start, first in self.starts:
+            try:
+                tables = []
+                for leg, leg_start, stop, step, count in temperature_legs(start):
+                    leg_name = f"{name}_{leg}"
+                    self.run(leg_name, state, make_analysis(leg_name, leg_start, stop, step), first=first, **overrides)
+                    tables.append(read_table(self.run_dir / f"{leg_name}.txt", rows, count))
+                return tables
+            except BlockRunError as error:
+                if "no operating point by Newton" not in str(error):
+                    raise
+                failures.append(str(error))
+        raise BlockRunError("; ".join(failures))
+
     def sense(self):
         """Sense current and isense at the end of a settle, -20 to 100 C."""
-        temps, currents, levels, starts = [], [], [], []
-        for leg, start, stop, step, count in temperature_legs(self.temp):
-            name = f"sense_{leg}"
+        def analysis(name, start, stop, step):
             # The state at the end of the sweep serves as guesses for the later runs
-            analysis = (f"dc temp {start:g} {stop + step / 100:.10g} {step:.10g}\n"
-                        f"let isense = {STEER}\n"
-                        f"wrdata {name}.txt isense v(xdut.isense) v(xdut.ramp)\n"
-                        f"wrnodev settle_state.ic")
-            self.run(name, "settle", analysis)
-            if len(self.guesses) == 2:
-                self.keep_state("settle_state")
-            table = read_table(self.run_dir / f"{name}.txt", 3, count)
-            temps += list(table[:, 0])
-            currents += list(table[:, 1])
-            levels += list(table[:, 3])
-            starts += list(table[:, 5])
-        return sorted_by_temperature(temps, currents, levels, starts)
+            return (f"dc temp {start:g} {stop + step / 100:.10g} {step:.10g}\n"
+                    f"let isense = {STEER}\n"
+                    f"wrdata {name}.txt isense v(xdut.isense) v(xdut.ramp)\n"
+                    f"wrnodev settle_state.ic")
+        tables = self.sweep("sense", "settle", analysis, 3)
+        self.keep_state("settle_state")
+        table = np.concatenate(tables)
+        return sorted_by_temperature(list(table[:, 0]), list(table[:, 1]), list(table[:, 3]), list(table[:, 5]))
 
-    def read(self, isense_level):
-        """Current through the pin in read mode, pin at VDD, from the corner's temperature to the trim's."""
-        # Close the force gate with the pin at isense and raise the pin to VDD at the corner's own
-        # temperature, since Newton fails on read mode from the idle guesses. That state then
-        # seeds the sweep to the trim temperature.
+    def read(self, sense_temps, isense_levels):
+        """Current through the pin in read mode, pin at VDD, at the trim temperature and on the way
+        to it from the corner's own."""
+        failures = []
+        for start, first in self.starts:
+            try:
+                return self.read_from(start, first, float(np.interp(start, sense_temps, isense_levels)))
+            except BlockRunError as error:
+                if "no operating point by Newton" not in str(error):
+                    raise
+                failures.append(str(error))
+        raise BlockRunError("; ".join(failures))
+
+    def read_from(self, start, first, isense_level):
+        # Close the force gate with the pin at isense and raise the pin to VDD, since Newton fails
+        # on read mode from the idle guesses. That state then seeds the sweep to the trim temperature.
         steps = 24
         step = (self.vdd - isense_level) / steps
-        analysis = (f"dc vpin {isense_level:.6f} {self.vdd + step / 100:.6f} {step:.8f}\n"
+        analysis = (f"option temp={start:g}\n"
+                    f"dc vpin {isense_level:.6f} {self.vdd + step / 100:.6f} {step:.8f}\n"
                     f"wrdata read_pin.txt i(vpin)\n"
                     f"wrnodev read_state.ic")
-        self.run("read_pin", "read", analysis, pin_v=f"{isense_level:.6f}")
+        self.run("read_pin", "read", analysis, first=first, pin_v=f"{isense_level:.6f}")
         table = read_table(self.run_dir / "read_pin.txt", 1, steps + 1)
         if abs(table[-1, 0] - self.vdd) > 1e-6:
             raise BlockRunError("read_pin: the pin sweep did not end at VDD")
-        if abs(self.temp - TRIM_TEMP) < 1e-9:
-            return np.array([self.temp]), np.array([-table[-1, 1]])
+        if abs(start - TRIM_TEMP) < 1e-9:
+            return np.array([start]), np.array([-table[-1, 1]])
 
         state = self.run_dir / "read_state.ic"
         if not state.exists():
@@ -169,9 +206,9 @@ class ChannelRuns:
         if len(seeds) < 50:
             raise BlockRunError(f"read_pin: only {len(seeds)} nodes in the read-mode state")
         (self.run_dir / "read_state.nodeset").write_text("\n".join(seeds) + "\n")
-        count = max(1, math.ceil(abs(TRIM_TEMP - self.temp) / TEMP_STEP - 1e-9))
-        tstep = (TRIM_TEMP - self.temp) / count
-        analysis = (f"dc temp {self.temp:g} {TRIM_TEMP + tstep / 100:.10g} {tstep:.10g}\n"
+        count = max(1, math.ceil(abs(TRIM_TEMP - start) / TEMP_STEP - 1e-9))
+        tstep = (TRIM_TEMP - start) / count
+        analysis = (f"dc temp {start:g} {TRIM_TEMP + tstep / 100:.10g} {tstep:.10g}\n"
                     f"wrdata read_trim.txt i(vpin)")
         deck = re.sub(r'^\.include "[^"]*idle_\w+\.nodeset"$', '.include "read_state.nodeset"',
                       self.deck("read", analysis), flags=re.M)
@@ -185,17 +222,13 @@ class ChannelRuns:
         levels = np.round(np.arange(0, VREF + RAMP_STEP / 2, COPY_STEP), 6)
         temps, ratios = None, []
         for level in levels:
-            found, row = [], []
-            for leg, start, stop, step, count in temperature_legs(self.temp):
-                name = f"copy_{round(level * 1000)}mv_{leg}"
-                analysis = (f"dc temp {start:g} {stop + step / 100:.10g} {step:.10g}\n"
-                            f"let isense = {STEER}\n"
-                            f"wrdata {name}.txt i(vramp) isense")
-                self.run(name, "released", analysis, ramp_v=f"{level:g}")
-                table = read_table(self.run_dir / f"{name}.txt", 2, count)
-                found += list(table[:, 0])
-                row += list(table[:, 1] / table[:, 3])
-            merged = sorted_by_temperature(found, row)
+            def analysis(name, start, stop, step):
+                return (f"dc temp {start:g} {stop + step / 100:.10g} {step:.10g}\n"
+                        f"let isense = {STEER}\n"
+                        f"wrdata {name}.txt i(vramp) isense")
+            table = np.concatenate(self.sweep(f"copy_{round(level * 1000)}mv", "released", analysis, 2,
+                                              ramp_v=f"{level:g}"))
+            merged = sorted_by_temperature(list(table[:, 0]), list(table[:, 1] / table[:, 3]))
             if temps is not None and not np.allclose(temps, merged[0]):
                 raise BlockRunError("the copy sweeps disagree on their temperatures")
             temps = merged[0]
@@ -208,10 +241,21 @@ class ChannelRuns:
         ramp = []
         for level in CAP_LEVELS:
             name = f"cap_{round(level * 1000)}mv"
-            analysis = (f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}\n"
-                        f"let cap = abs(imag(i(vramp))) / (2*pi*{CAP_FREQUENCY:g})\n"
-                        f"echo \"ramp_cap = $&cap\"")
-            ramp += read_echo(self.run(name, "released", analysis, ramp_v=f"{level:g}"), "ramp_cap", 1)
+            failures = []
+            for start, first in self.starts:
+                analysis = (f"option temp={start:g}\nac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}\n"
+                            f"let cap = abs(imag(i(vramp))) / (2*pi*{CAP_FREQUENCY:g})\n"
+                            f"echo \"ramp_cap = $&cap\"")
+                try:
+                    log = self.run(name, "released", analysis, first=first, ramp_v=f"{level:g}")
+                    break
+                except BlockRunError as error:
+                    if "no operating point by Newton" not in str(error):
+                        raise
+                    failures.append(str(error))
+            else:
+                raise BlockRunError("; ".join(failures))
+            ramp += read_echo(log, "ramp_cap", 1)
 
         # The capacitor alone, in a deck of its own
         sources = "\n".join(f"Vlone{index} lone{index} 0 {level:g} ac 1\nXlone{index} lone{index} 0 cap_cmim {size}"

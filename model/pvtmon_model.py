@@ -114,7 +114,7 @@ class Channel:
         return np.interp(temp, self.temps, self.sense)
 
     def read_at(self, temp):
-        if not self.read_temps[0] - 1e-9 <= temp <= self.read_temps[-1] + 1e-9:
+        if not self.read_temps[0] - 1e-6 <= temp <= self.read_temps[-1] + 1e-6:
             raise ValueError(f"no read-mode current at {temp} C")
         return float(np.interp(temp, self.read_temps, self.read))
 

@@ -57,6 +57,8 @@ def run(run_dir, name, deck):
         raise BlockRunError(f"{name}: ngspice did not finish in {TIMEOUT_S} s") from error
     log = result.stdout + result.stderr
     (run_dir / f"{name}.log").write_text(log)
+    if "Transient op" in log:
+        check_log(log, name)
     if result.returncode != 0:
         raise BlockRunError(f"{name}: ngspice exited with {result.returncode}, see {run_dir / name}.log")
     check_log(log, name)
