@@ -95,7 +95,11 @@ Run A is `signoff run signoff/pvtmon.toml` in the working tree at commit 0791c55
 | flow_setup_slack, flow_hold_slack (0 ns) | flow, slow and fast libraries, 5 % derate | 1.466 ns, 0.137 ns | | |
 | flow_route (0) | flow.route_violations | 0 | | |
 
-The model, logic and flow rows above come from the lead runs of 2026-12-25 named in doc/model_records.md, doc/notes/model-temperature-error.md and the flow's own report (`make flow`), not from run A. The fold mirror of the PTAT core was resized after run A (doc/notes/ptat_core-fold-mismatch-temperature.md); start-up, phase margin and psrr were run again and did not move.
+The fold mirror of the PTAT core was resized after run A (doc/notes/ptat_core-fold-mismatch-temperature.md). Run B is the CI run of commit 20fcffb on a clean clone (.ci/run, 27 min 37 s on 8 cores). It repeated every transistor row, with the conversion error at 1.02, 1.02 and 1.10 % at tt, ss_cold and ff_hot, 1.70 % over the 8 mismatch samples, and the other rows as in run A to the digits shown. The logic, flow and model_agreement rows above come from run B. Run B measured no temperature_error figure, since 3 of its 36 sample runs lost Newton at ff_hot, so that row's figures come from the runs recorded in doc/notes/model-temperature-error.md. doc/datasheet.md lists run B in full.
+
+`signoff run --release` was tried on 2026-12-25 on a clean clone of commit beaa5ee. signoff/mirror.toml and signoff/replica_core.toml end SIGNOFF PASS under it. signoff/pvtmon.toml ends SIGNOFF FAIL: its three planted faults are caught (the layout fault is in signoff/mirror.toml, whose release run catches it too) and 15 of its 16 row items pass, but temperature_error has no figure, because 3 of its 36 sample runs lose Newton at ff_hot, and its 3 sigma figures miss 3 K in the runs that do measure it (signoff/pending). No release can be cut while that row is open.
+
+The flow reports 772 uW for the sequencer at 100 MHz with the typical library and 10 % input activity (run B), about 640 uA from a 1.2 V supply, beside the 57.2 uA that the analog channel draws at tt.
 
 Codes of one frame in run A, against the count expected from the sense current at the end of each settle and the corner's ramp capacitance:
 
