@@ -44,6 +44,9 @@ Rramp ramp_hold xdut.ramp {ramp_r}
 
 .control
 set noaskquit
+* Cut ngspice's transient fallback to a token run. Its operating point is refused anyway, and
+* the full fallback costs half a minute before the next set of guesses is tried.
+optran 1 1 1 1n 1n 0
 save i(vpin) i(vramp) v(xdut.isense) v(xdut.ramp) @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
 {analysis}
 .endc
