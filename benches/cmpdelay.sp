@@ -12,8 +12,9 @@ Vrefs vrefs 0 0.6
 Rref vrefs vref 10k
 Cref vref 0 1p
 
-* Auto-zero for 4 us, then release
-Vaz azs 0 pwl(0 0 10n 0 10.1n {vdd} {tazf} {vdd} {tazf+100p} 0)
+* Start in auto-zero, as the idle sequencer does, and release after 4 us
+* Out of auto-zero both stores float, so the operating point has no unique solution there.
+Vaz azs 0 pwl(0 {vdd} {tazf} {vdd} {tazf+100p} 0)
 Raz azs az 2k
 
 * Input slopes from 0 V after release

@@ -33,11 +33,20 @@ Cat atest 0 10p
 Ccmp cmp 0 5f
 
 * Guess the idle operating point of this corner
-* Pick them by the kit's process parameter, since .if cannot read the temperature
+* Pick them by the kit's process and resistor parameters and the supply, since .if cannot
+* read the temperature
 .if (sg13g2_lv_nmos_ctl < 1.0)
+.if (vdd > 1.3)
+.include $ROOT/benches/nodeset/idle_ss_cold_high.nodeset
+.elseif (rsh_rppd < 250)
+.include $ROOT/benches/nodeset/idle_ss_cold_bcs.nodeset
+.else
 .include $ROOT/benches/nodeset/idle_ss_cold.nodeset
+.endif
 .elseif (sg13g2_lv_nmos_ctl > 1.3)
+* ff_cold shares every kit parameter with ff_hot: its guesses hold only where the corner sets cold_guesses
 .include $ROOT/benches/nodeset/idle_ff_hot.nodeset
+.include $ROOT/benches/nodeset/idle_ff_cold.nodeset
 .else
 .include $ROOT/benches/nodeset/idle_tt.nodeset
 .endif

@@ -54,8 +54,8 @@ def mirror_with_bias_width(width_um):
                   junction.replace("\\2", m.group(2)), text, count=1, flags=re.M)
 
 
-def corner_header(corner):
-    c = CORNERS[corner]
+def corner_header(corner, corners=CORNERS):
+    c = corners[corner]
     lines = [f"* corner {corner}"]
     lines += [f".lib {MODELS / 'cornerMOSlv.lib'} {c['mos']}",
               f".lib {MODELS / 'cornerMOShv.lib'} {c['mos']}",

@@ -51,6 +51,8 @@ The analog channel is ip/pvtmon.spice. The sequencer pvtmon_seq (rtl/pvtmon_seq.
 | Clock | 100 MHz |
 | Sense currents | 0.8 to 2.5 uA |
 
+The rows below are judged at tt, ss_cold and ff_hot. The block benches were also run at six crossings of process, supply, temperature and passives (doc/crossings.md, `make crossings`, with the mirror and replica core extracted). They meet every row there except two. Start-up at 1.32 V and -20 C takes 5.70 us (ss) and 5.77 us (ff) on a 1 us supply ramp, against 5 us. The P channel's supply sensitivity at 1.14 V and 100 C is 0.0227 (ss) and 0.0293 (ff), against 0.02.
+
 ## Conversion law
 
     N = C_ramp * VREF * f_clk / I_sense
