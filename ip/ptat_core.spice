@@ -127,16 +127,23 @@ XRN9 rn13 rn14 vss rppd w=0.5u l=100u b=0
 XRN10 rn14 vss vss rppd w=0.5u l=100u b=0
 
 * Start from zero current
-* x stays low until the core copy in XMPS outruns XMNK, whose gate is the PMOS cascode line.
-* That line sits near VDD while the core is off and falls as the core current rises, so x
-* rises and every start-up device below turns off.  In operation the line sits near 0.45 V
-* and XMNK still draws 0.1 to 0.6 uA through XMPS.  That current never reaches the core.
+* x stays low until the core copy in XMPS outruns the keepers XMNK and XMNK2, whose gate is the
+* PMOS cascode line.  That line sits near VDD while the core is off and falls as the core current
+* rises, so x rises and every start-up device below turns off.  XMNKS then drops XMNK2, which
+* leaves a third of the keeper strength and gives x hysteresis.  Without it the first undershoot
+* at 1.32 V and -20 C pulled x low again, and each re-entry kicked va and vb through the followers
+* and restarted the ringing.  In operation XMNK alone draws 0.03 to 0.15 uA through XMPS.  That
+* current never reaches the core.
 XMPS xs vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * core copy senses current
 XMPSC x vcp xs vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * counts only with the cascode line up
-XMNK x vcp vss vss sg13_lv_nmos w=0.15u l=8u ad=0.045p as=0.045p pd=0.9u ps=0.9u
-* keeper, weak so that a few tenths of a uA flip x
+XMNK x vcp vss vss sg13_lv_nmos w=0.15u l=32u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* operating keeper, a quarter of the former single keeper, holds x high through the ringing
+XMNK2 x vcp k2 vss sg13_lv_nmos w=0.15u l=16u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* release keeper, with XMNK three quarters of the former one, so x flips slightly earlier
+XMNKS k2 xb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+* drops XMNK2 once x rises, minimum size because it only switches
 XMPX xb x vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * x inverter, skewed high
 XMNX xb x vss vss sg13_lv_nmos w=0.15u l=4u ad=0.045p as=0.045p pd=0.9u ps=0.9u
@@ -188,8 +195,14 @@ XMFB vdd pr vb vss sg13_lv_nmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * and va only 1/gm of Q1, so the two nodes make separate poles.  XCA brings the time constant
 * of va near that of vb, which leaves a single core pole and gives the loop 10 degrees more
 * margin.  That margin pays for a Miller capacitor small enough to recharge quickly.
-XCA va vss cap_cmim w=100u l=100u
-* 15 pF, about twice the pair load on vb
+* Past the crossover the loop gain stays within 3 dB of unity up to about 1.2 MHz, where its
+* phase passes -180 degrees, and any start-up overshoot rang at that frequency for microseconds.
+* XCB and the larger XCA slow both nodes by 15 % and keep their ratio, which raises the gain
+* margin from 2.5 to 4 dB.  A 25 % step gives 5 dB but leaves 57 degrees of phase margin at ff_hot.
+XCA va vss cap_cmim w=110u l=110u
+* 18 pF, about 2.8 times the pair load on vb
+XCB vb vss cap_cmim w=25.5u l=25.5u
+* 1 pF, 15 % on the pair load of vb
 
 * Decouple the bias lines
 XCG vg vdd cap_cmim w=20u l=20u
@@ -243,5 +256,6 @@ CW40 ne vss 2f
 CW41 rb vss 2f
 CW42 pr vss 2f
 CW43 pq vss 2f
+CW44 k2 vss 1f
 
 .ends ptat_core

@@ -51,7 +51,7 @@ The analog channel is ip/pvtmon.spice. The sequencer pvtmon_seq (rtl/pvtmon_seq.
 | Clock | 100 MHz |
 | Sense currents | 0.8 to 2.5 uA |
 
-The rows below are judged at tt, ss_cold and ff_hot. The block benches were also run at six crossings of process, supply, temperature and passives (doc/crossings.md, `make crossings`, with the mirror and replica core extracted). They meet every row there except two. Start-up at 1.32 V and -20 C takes 5.70 us (ss) and 5.77 us (ff) on a 1 us supply ramp, against 5 us. The P channel's supply sensitivity at 1.14 V and 100 C is 0.0227 (ss) and 0.0293 (ff), against 0.02.
+The rows below are judged at tt, ss_cold and ff_hot. The block benches were also run at six crossings of process, supply, temperature and passives (doc/crossings.md, `make crossings`, with the mirror and replica core extracted). They meet every row there except one. The P channel's supply sensitivity at 1.14 V and 100 C is 0.0227 (ss) and 0.0293 (ff), against 0.02.
 
 ## Conversion law
 
@@ -81,7 +81,7 @@ A frame starts on start in mode 0 and ends with valid high. code_n, code_p, code
 
 ![start-up](datasheet/startup.png)
 
-PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, `make datasheet`). The curves were drawn before the fold mirror of the PTAT core was resized. Run B gives 4.01, 4.49 and 2.21 us at tt, ss_cold and ff_hot on the 1 us ramp, as before.
+PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, `make datasheet`). The curves were drawn after the start-up keeper was split and XCA enlarged (doc/notes/ptat_core-startup-cold-high-supply.md). On the 1 us ramp the core settles 3.55, 4.44 and 1.72 us after the crossing at tt, ss_cold and ff_hot, and gp comes within 3 mV of VDD - VREF after 10.6, 12.3 and 10.3 us.
 
 ## Performance
 

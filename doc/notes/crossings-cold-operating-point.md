@@ -20,12 +20,12 @@ cmpdelay now starts in auto-zero, as the idle sequencer does, and releases it af
 
 ## Results
 
-From `make crossings` (scripts/crossings.py, runs of `signoff sim benches/outside.toml` with the mirror and replica core extracted and the other blocks as schematics), written to doc/crossings.md on 2026-12-25:
+From `make crossings` (scripts/crossings.py, runs of `signoff sim benches/outside.toml` with the mirror and replica core extracted and the other blocks as schematics), written to doc/crossings.md on 2026-12-25 with the start-up fix of doc/notes/ptat_core-startup-cold-high-supply.md in place:
 
 | Corner | psrr sens_max | stability pm_min_deg | testmode err_pct | cmpdelay delay_fast_ns | cmpdelay offset_mv |
 |---|---|---|---|---|---|
 | ss_cold_high | 0.01099 | 71.26 | 0.904 | 6.406 | 0.171 |
-| ff_cold | 0.01326 | 70.18 | 1.08 | 5.292 | 0.383 |
-| ss_cold_bcs | 0.01087 | 68.95 | 1.08 | 9.603 | 0.011 |
+| ff_cold | 0.01327 | 66.5 | 1.08 | 5.292 | 0.383 |
+| ss_cold_bcs | 0.01088 | 63.92 | 1.08 | 9.603 | 0.011 |
 
-No run at these corners goes through the transient fallback now. With the final files testmode reads 1.08, 0.860 and 1.036 % at ff_cold, ff_hot_wcs and ff_hot, psrr 0.0133 and 0.0075 at ff_cold and ff_hot, and the PTAT loop margin 72.2 and 65.1 degrees (`signoff sim benches/outside.toml testmode --corner ff_cold,ff_hot_wcs,ff_hot --samples 0 -j 3`, and the same for psrr and stability at ff_cold and ff_hot). The guesses of the main corners are unchanged. Start-up at 1.32 V and -20 C is a separate matter and stays open.
+No run of that table goes through the transient fallback. Before the start-up fix, which changes no DC level of the core, testmode read 1.08, 0.860 and 1.036 % at ff_cold, ff_hot_wcs and ff_hot with the final guesses, psrr 0.0133 and 0.0075 at ff_cold and ff_hot, and the PTAT loop margin 72.2 and 65.1 degrees there (`signoff sim benches/outside.toml testmode --corner ff_cold,ff_hot_wcs,ff_hot --samples 0 -j 3`, and the same for psrr and stability at ff_cold and ff_hot). The guesses of the main corners are unchanged.

@@ -26,3 +26,5 @@ XMNK is a weak, long device, but with the cascode line near 0.45 V it still carr
 | f_unity_ptat_mhz | 0.32 | 0.36 | 0.31 |
 
 The figures come from `signoff sim signoff/pvtmon.toml startup --corner CORNER --samples 0 --at tramp=1e-6,1e-5,1e-4,1e-3 -j 1` and `signoff sim signoff/pvtmon.toml stability --corner CORNER --samples 0`. The remaining start-up time at ss_cold is still the Miller charge, which the 1 us ramp leaves about half done when x rises. The attempts that led here are listed in the note on the PTAT loop op-amp offset.
+
+The keeper was later split into XMNK and XMNK2 and XCA enlarged, to meet the row at 1.32 V and -20 C (doc/notes/ptat_core-startup-cold-high-supply.md). The keeper currents above are those of the former single keeper.
