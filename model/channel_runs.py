@@ -20,6 +20,9 @@ TRIM_TEMP = 27.0
 CAP_LEVELS = (0.1, 0.3, 0.5)
 CAP_FREQUENCY = 1e6
 
+# Corners whose idle guesses the channel deck picks by .if
+MAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
+
 # Static states of the channel: settle (ramp on its reset switch), released ramp held, read mode
 STATES = {
     "settle": dict(extra="", reset_v="{vdd}", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e12"),
@@ -45,7 +48,9 @@ def ramp_free_guesses(folder, digits=None):
     some digits if asked, since Newton sometimes fails from close guesses and not from rough ones."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for source in sorted((ROOT / "benches" / "nodeset").glob("idle_*.nodeset")):
+    # Take the main corners alone, since the deck reads no other file
+    for corner in MAIN_CORNERS:
+        source = ROOT / "benches" / "nodeset" / f"idle_{corner}.nodeset"
         kept = []
         for line in source.read_text().splitlines():
             if line.startswith(".nodeset"):
@@ -73,7 +78,7 @@ def typical_guesses(folder, source):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = (Path(source) / "idle_tt.nodeset").read_text()
-    for corner in ("tt", "ss_cold", "ff_hot"):
+    for corner in MAIN_CORNERS:
         (folder / f"idle_{corner}.nodeset").write_text(text)
     return folder
 
