@@ -85,23 +85,23 @@ PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps
 
 ## Performance
 
-Figures from run B, the CI run (.ci/run) of commit 20fcffb on a clean clone on 2026-12-25. The mirror and the replica core are simulated from their Magic extraction in every transistor run, in a channel of schematic blocks with junction areas and estimated wire loads.
+Figures from run C, the CI run (.ci/run) of commit 3d539c5 on a clean clone on 2026-12-25, after the start-up change of the PTAT core. The mirror and the replica core are simulated from their Magic extraction in every transistor run, in a channel of schematic blocks with junction areas and estimated wire loads.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Conversion error (3 %) | 1.02 % | 1.02 % | 1.10 % | transistors |
-| Conversion error over 8 mismatch samples (3 %, 3 sigma) | 1.70 % | | | transistors |
-| Supply current while converting (140 uA at tt) | 57.2 uA | | | transistors |
+| Conversion error over 8 mismatch samples (3 %, 3 sigma) | 1.55 % | | | transistors |
+| Supply current while converting (140 uA at tt) | 57.0 uA | | | transistors |
 | Supply sensitivity (0.02) | 0.0111 | 0.0123 | 0.0075 | transistors |
 | Ripple shift, worst channel (0.5 %) | 0.15 % | 0.49 % | 0.06 % | transistors |
 | Test-mode code at 1 uA (3 %) | 0.97 % | 0.90 % | 1.04 % | transistors |
-| Start-up, worst supply ramp (5 us) | 4.01 us | 4.49 us | 2.96 us | transistors |
-| Phase margin (55 deg) | 74.5 deg | 70.7 deg | 65.1 deg | transistors |
-| Temperature error after trim, plain run (3 K) | 2.72 K | 2.85 K | 2.30 K | model |
+| Start-up, worst supply ramp (5 us) | 3.55 us | 4.44 us | 2.98 us | transistors |
+| Phase margin (55 deg) | 70.8 deg | 70.7 deg | 59.8 deg | transistors |
+| Temperature error after trim, plain run (3 K) | 2.72 K | 2.85 K | 2.31 K | model |
 | Temperature error after trim, 12 samples (3 K, 3 sigma) | not met | not met | not met | model |
 | Model against transistors, code_t (1 LSB) | 1 (167, 168) | 1 (240, 241) | 1 (109, 110) | model and transistors |
 
-The temperature row is not met. Run B measured no 3 sigma figure, because 3 of the 36 sample runs lost Newton at ff_hot on their way to -20 C. The runs recorded in doc/notes/model-temperature-error.md give 3.95 K at tt and 3.2 K at ff_hot, and 2 ss_cold samples of 12 overflow at -20 C. The worst error of each sample holds half a count of the 8-bit reading (1.4 K at 100 C at tt, 1.7 K at ff_hot) and about 0.6 K from the readout law, and the mismatch spread of the PTAT core adds 0.45 to 0.7 K sigma. doc/notes/model-temperature-error.md has the attempts.
+The temperature row is not met. Run C measured no 3 sigma figure, because the model run of ss_cold sample 7 did not finish within signoff's 20-minute limit (run B lost Newton in 3 of its 36 sample runs at ff_hot instead). The runs recorded in doc/notes/model-temperature-error.md give 3.95 K at tt and 3.2 K at ff_hot, and 2 ss_cold samples of 12 overflow at -20 C. The worst error of each sample holds half a count of the 8-bit reading (1.4 K at 100 C at tt, 1.7 K at ff_hot) and about 0.6 K from the readout law, and the mismatch spread of the PTAT core adds 0.45 to 0.7 K sigma. doc/notes/model-temperature-error.md has the attempts.
 
 ![temperature error](datasheet/temperature_error.png)
 
@@ -148,4 +148,4 @@ In use, a reading N gives the temperature T that solves R(T) / (NF(T) · T) = N 
 
 ## Logic
 
-pvtmon_seq has 96 flip-flops. It goes through the kit's stock OpenROAD flow (flow/run.sh) with no violation after routing and positive setup and hold slack at the slow and fast libraries with a 5 % derate. The flow's power report at 100 MHz with the typical library and 10 % input activity is 772 uW (run B), about 640 uA from a 1.2 V digital supply, beside 57 uA for the analog channel at tt. The 96 flip-flops on the free-running clock take most of it.
+pvtmon_seq has 96 flip-flops. It goes through the kit's stock OpenROAD flow (flow/run.sh) with no violation after routing and positive setup and hold slack at the slow and fast libraries with a 5 % derate. The flow's power report at 100 MHz with the typical library and 10 % input activity is 772 uW (run C), about 640 uA from a 1.2 V digital supply, beside 57 uA for the analog channel at tt. The 96 flip-flops on the free-running clock take most of it.

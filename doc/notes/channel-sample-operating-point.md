@@ -2,7 +2,7 @@
 
 ## What was seen
 
-In the CI run of commit 8ae39ff the channel bench at tt, mismatch sample 2 of 8, reached its operating point only through ngspice's transient fallback, and signoff noted it. Newton, both gmin stepping methods and source stepping failed. The fallback state has az, ramp_rst and sel_t low although the bench holds their bridges high, so the frame starts from the wrong state. The sequencer then drives every control, the 400-cycle settles bring the channel to its working point, and the frame reads 122, 129 and 160 (err_max_pct 1.04 %), in line with the other seven samples (0.56 to 1.28 %). The nominal runs at tt, ss_cold and ff_hot and the other samples converge by Newton.
+In the CI runs of commits 8ae39ff and 3d539c5 the channel bench at tt, mismatch sample 2 of 8, reached its operating point only through ngspice's transient fallback, and signoff noted it. Newton, both gmin stepping methods and source stepping failed. The fallback state has az, ramp_rst and sel_t low although the bench holds their bridges high, so the frame starts from the wrong state. The sequencer then drives every control, the 400-cycle settles bring the channel to its working point, and the frame reads 122, 129 and 160 (err_max_pct 1.04 %), in line with the other seven samples (0.56 to 1.28 %). The nominal runs at tt, ss_cold and ff_hot and the other samples converge by Newton.
 
 ## What was tried
 
