@@ -155,6 +155,7 @@ def settle(state, corner):
     # a set that works is not replaced.
     seeds = []
     current = OUTDIR / f"{state}_{corner}.nodeset"
+    # ff_cold's file holds expressions over ff_hot's values, which Newton alone cannot read
     if current.exists() and corner != "ff_cold":
         seeds.append(("the present guesses", re.findall(r"v\([^)]*\)=\S+", current.read_text())))
     seeds.append(("the power-up state", guesses))

@@ -18,6 +18,10 @@ ff_cold shares every kit parameter and the supply with ff_hot, so .if cannot tel
 
 cmpdelay now starts in auto-zero, as the idle sequencer does, and releases it after 4 us.
 
+## A failure that followed
+
+The first CI run with these files failed at every model run with "unreadable guess". The model copies every idle guess file it finds into its own folders and rounds each value, and the ff_cold file now holds expressions. The model's channel deck reads only the three main corners, so model/channel_runs.py now copies those three files alone.
+
 ## Results
 
 From `make crossings` (scripts/crossings.py, runs of `signoff sim benches/outside.toml` with the mirror and replica core extracted and the other blocks as schematics), written to doc/crossings.md on 2026-12-25 with the start-up fix of doc/notes/ptat_core-startup-cold-high-supply.md in place:
