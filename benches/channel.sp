@@ -6,7 +6,8 @@ EmergePVTMonitor channel, one frame of N, P and T conversions
 
 .param fclk=100e6
 .param vref_v=0.6
-.param t_start=100n t_read=20.2u
+.param t_up=1u t_on=21u
+.param t_start={t_on + 100n} t_read={t_on + 20.2u}
 .param t_stop={t_read + 450n}
 .csparam t_start={t_start}
 .csparam t_read={t_read}
@@ -15,31 +16,24 @@ EmergePVTMonitor channel, one frame of N, P and T conversions
 .csparam vref_v={vref_v}
 .csparam fclk={fclk}
 
-* Operating-point guesses of this corner, since Newton does not converge from zero
-* Pick them by the kit's process parameter, since .if cannot read the temperature
-.if (sg13g2_lv_nmos_ctl < 1.0)
-.include $ROOT/benches/nodeset/idle_ss_cold.nodeset
-.elseif (sg13g2_lv_nmos_ctl > 1.3)
-.include $ROOT/benches/nodeset/idle_ff_hot.nodeset
-.else
-.include $ROOT/benches/nodeset/idle_tt.nodeset
-.endif
-
 .options method=gear reltol=1e-4
 
-* Supplies and reference
-Vdd vdd_src 0 {vdd}
+* Supplies and reference, ramped up together over t_up
+* The frame starts from power-up, not from an operating point, since Newton finds no operating
+* point at some mismatch samples. rst_n is held low for 20 us after the ramp, as the datasheet asks.
+Vdd vdd_src 0 pwl(0 0 {t_up} {vdd})
 Rdd vdd_src vdd 0.5
-Vddd vddd 0 {vdd}
-Vref vref_src 0 {vref_v}
+Vddd vddd 0 pwl(0 0 {t_up} {vdd})
+Vref vref_src 0 pwl(0 0 {t_up} {vref_v})
 Rref vref_src vref 1k
 Cref vref 0 10p
 
-* Clock and tester pins, normal mode
-Vclk clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n {1/fclk})
+* Clock and tester pins, normal mode, the clock from the end of power-up
+Vclk clk_src 0 pulse(0 {vdd} {t_on + 2.5n} 100p 100p 4.9n {1/fclk})
+* The clock feeds only the sequencer's bridge, so its node has no load capacitor. A 20 fF
+* load behind the 50 Ohm made a 1 ps node that slowed each frame by a factor of 2.4.
 Rclk clk_src clk 50
-Cclk clk 0 20f
-Vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
+Vrst rst_src 0 pwl(0 0 {t_on + 30n} 0 {t_on + 30.1n} {vdd})
 Rrst rst_src rst_n 50
 Vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+0.1n} {vdd} {t_start+50n} {vdd} {t_start+50.1n} 0)
 Rstart start_src start 50
@@ -60,14 +54,11 @@ Cat atest 0 10p
 Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pvtmon_cosim.vvp"] delay=10p
 
-* Start from the idle state, since the bridges read low during the operating point
-.ic v(b_sel_n)=0 v(b_sel_p)=0 v(b_sel_t)={vdd} v(b_ramp_rst)={vdd} v(b_az)={vdd} v(b_tb_force)=0 v(b_tb_read)=0
-
 .control
 set noaskquit
 save sel_n ramp_rst az valid c7 c6 c5 c4 c3 c2 c1 c0 vdd#branch vcap#branch
 save @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
-tran 5n $&t_stop
+tran 5n $&t_stop uic
 let failed = 0
 let half = vdd_v/2
 

@@ -42,8 +42,9 @@ Cref vref 0 10p
 
 * Clock and tester pins, force mode from the start
 Vclk clk_src 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n {1/fclk})
+* The clock feeds only the sequencer's bridge, so its node has no load capacitor. A 20 fF
+* load behind the 50 Ohm made a 1 ps node that slowed each frame by a factor of 2.4.
 Rclk clk_src clk 50
-Cclk clk 0 20f
 Vrst rst_src 0 pwl(0 0 30n 0 30.1n {vdd})
 Rrst rst_src rst_n 50
 Vstart start_src 0 pwl(0 0 {t_start} 0 {t_start+0.1n} {vdd} {t_start+50n} {vdd} {t_start+50.1n} 0)

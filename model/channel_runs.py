@@ -112,23 +112,38 @@ class ChannelRuns:
         # guesses, yet reach it by sweeping from 27 C, so every sweep may start there instead
         self.starts = [(self.temp, None)] + ([(TRIM_TEMP, self.typical)] if self.temp != TRIM_TEMP else [])
         self.template = (DECKS / "channel_dc.sp").read_text()
+        self.good = None
 
     def deck(self, state, analysis, guesses=None, **overrides):
         values = {key: value.format(vdd=self.vdd) for key, value in dict(STATES[state], **overrides).items()}
         return self.template.format(header=self.header, netlist=self.netlist, replica=self.replica,
                                     root=ROOT, guesses=guesses or self.guesses[0], analysis=analysis, **values)
 
-    def run(self, name, state, analysis, first=None, **overrides):
+    def run(self, name, state, analysis, first=None, probe=None, **overrides):
         """Run one analysis, trying each set of guesses in turn until Newton converges without the
-        transient fallback. Guesses only steer Newton; a run that needs the fallback still fails."""
+        transient fallback. Guesses only steer Newton; a run that needs the fallback still fails.
+
+        The set that served the last run goes first. Any other set is first tried on the probe, an
+        operating point at the sweep's first value: a sweep whose first point needs the fallback
+        goes on through the fallback at every point (a minute or two), the probe fails in a second."""
+        candidates = [first] if first else []
+        if self.good in self.guesses:
+            candidates.append(self.good)
+        candidates += [guesses for guesses in self.guesses if guesses not in candidates]
         failures = []
-        for guesses in ([first] if first else []) + self.guesses:
+        for guesses in candidates:
             try:
-                return run(self.run_dir, name, self.deck(state, analysis, guesses=guesses, **overrides))
+                if probe and guesses is not self.good:
+                    run(self.run_dir, f"{name}_probe", self.deck(state, probe, guesses=guesses, **overrides))
+                log = run(self.run_dir, name, self.deck(state, analysis, guesses=guesses, **overrides))
             except BlockRunError as error:
                 if "transient fallback" not in str(error):
                     raise
                 failures.append(guesses.name)
+                continue
+            if guesses in self.guesses:
+                self.good = guesses
+            return log
         raise BlockRunError(f"{name}: no operating point by Newton from {', '.join(failures)}")
 
     def keep_state(self, name):
@@ -153,7 +168,8 @@ class ChannelRuns:
                 tables = []
                 for leg, leg_start, stop, step, count in temperature_legs(start):
                     leg_name = f"{name}_{leg}"
-                    self.run(leg_name, state, make_analysis(leg_name, leg_start, stop, step), first=first, **overrides)
+                    self.run(leg_name, state, make_analysis(leg_name, leg_start, stop, step), first=first,
+                             probe=f"option temp={leg_start:g}\nop", **overrides)
                     tables.append(read_table(self.run_dir / f"{leg_name}.txt", rows, count))
                 return tables
             except BlockRunError as error:
@@ -197,7 +213,8 @@ class ChannelRuns:
                     f"dc vpin {isense_level:.6f} {self.vdd + step / 100:.6f} {step:.8f}\n"
                     f"wrdata read_pin.txt i(vpin)\n"
                     f"wrnodev read_state.ic")
-        self.run("read_pin", "read", analysis, first=first, pin_v=f"{isense_level:.6f}")
+        self.run("read_pin", "read", analysis, first=first, probe=f"option temp={start:g}\nop",
+                 pin_v=f"{isense_level:.6f}")
         table = read_table(self.run_dir / "read_pin.txt", 1, steps + 1)
         if abs(table[-1, 0] - self.vdd) > 1e-6:
             raise BlockRunError("read_pin: the pin sweep did not end at VDD")

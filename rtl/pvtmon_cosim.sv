@@ -1,6 +1,8 @@
 // Sequencer with packed vectors for d_cosim
 
-`timescale 1ns / 1ps
+// A 10 ps precision lets ngspice step back by a few ps after a rejected time point, which
+// d_cosim's Icarus shim reports as an error when it exceeds one tick.
+`timescale 1ns / 10ps
 
 module pvtmon_cosim #(
     parameter int SETTLE_CYCLES = 400

@@ -5,11 +5,11 @@ This run takes the whole channel on transistors, with the sequencer in Icarus th
 The deck (benches/force_then_normal.sp) starts from the settled force-mode operating point with a 50 pF pin, as the testmode bench does. The force conversion ends before the mode returns to 0 at 6.6 us, and the tester's current is switched off at the same time. The start pulse spans the end of the hold-off, so the normal frame begins on the first edge at which the sequencer accepts it. Expected counts are C_ramp * VREF * f_clk / I, with the ramp capacitance of the corner (3.004 pF at tt), the forced 1 uA for code_f, and for the other codes the sense current at the end of each settle.
 
 You can repeat the run with `make forcenormal`, which calls
-`signoff sim benches/outside.toml force_then_normal --corner tt --samples 0`. It takes about 10 minutes on one core.
+`signoff sim benches/outside.toml force_then_normal --corner tt --samples 0`. It takes about 5 minutes on one core.
 
 ## Results at tt
 
-Run on 2026-12-25 with the mirror and the replica core simulated from their extraction.
+Run on 2026-12-25 with the mirror and the replica core simulated from their extraction. A run on 2026-12-26, after the clock lost its load capacitor and the sequencer wrapper its 1 ps precision (doc/notes/ci-run-time.md, doc/notes/cosim-time-reversal.md), read the same codes, currents and hold-off.
 
 | Code | Value | Sense current (uA) | Expected count | Error |
 |---|---|---|---|---|

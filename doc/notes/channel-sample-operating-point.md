@@ -23,6 +23,18 @@ Each check ran the bench's own deck from that CI run, with the transient cut to 
 
 The last two rows show that the failure follows the mismatch draw and not the new start-up devices. Each added device shifts the random sequence, so sample 2 is now a different circuit from the sample 2 of earlier runs. Newton fails even from the sample's own settled state, so better guesses cannot mend it.
 
-## Status
+## Fix
 
-Open, in signoff/pending as channel_sample_operating_point. The next step is to start the channel bench from a supply ramp, as a die powers up, instead of from an operating point. That costs about 20 us of simulated time per run.
+The channel bench now starts from power-up, as a die does, and computes no operating point. VDD, the digital supply and VREF ramp from 0 over 1 us, rst_n is held low for 20 us after the ramp as the datasheet's timing asks, and the clock starts with the reset's release. The frame then runs as before. The clock stays off during power-up, so the added 21 us costs about 12 s of a 2.5 minute run. The bench's idle guesses and the .ic on the control bridges are gone, since a start without an operating point reads neither.
+
+Checks, `signoff sim signoff/pvtmon.toml channel` on the drawn core, on 2026-12-26:
+
+| Corner | Codes N, P, T | err_max_pct | Before (run C) |
+|---|---|---|---|
+| tt | 123, 124, 168 | 1.017 | 1.017 |
+| ss_cold | 149, 216, 241 | 1.025 | 1.02 |
+| ff_hot | 111, 74, 110 | 1.100 | 1.10 |
+| tt, sample 1 | 124, 110, 159 | 0.977 | |
+| tt, sample 2 | 122, 129, 160 | 1.039 | 1.04, through the fallback |
+
+The nominal codes and sense currents are the same as from the operating point. Sample 2 converts without any transient fallback, since none is run.
