@@ -99,7 +99,9 @@ The fold mirror of the PTAT core was resized after run A (doc/notes/ptat_core-fo
 
 Run C is the CI run of commit 3d539c5 on a clean clone (.ci/run, green, 40 min 10 s on 8 cores), after the start-up change of the PTAT core (doc/notes/ptat_core-startup-cold-high-supply.md). It gives start-up times of 3.55, 4.44 and 1.72 us at tt, ss_cold and ff_hot on the 1 us ramp (1.59, 3.77 and 2.98 us on the 10 us ramp), and PTAT loop phase margins of 70.8, 70.7 and 59.8 degrees. The conversion error is 1.02, 1.02 and 1.10 %, and 1.55 % over the 8 mismatch samples, which are new draws because the core has more devices. The supply current is 57.0 uA, and the other transistor, model, logic and flow rows read as in run B to within one unit of the last digit shown. signoff/pvtmon.toml ends SIGNOFF OPEN with temperature_error its only open row, and all four planted faults are caught. The run took longer than the 30-minute aim, for two reasons. The model run of ss_cold sample 7 spent signoff's whole 20-minute limit in its mirror-copy sweeps, and the fault runs took 12 minutes. The channel bench at tt sample 2 reached its operating point only through the transient fallback (doc/notes/channel-sample-operating-point.md), and that stays in signoff/pending.
 
-`signoff run --release` was tried on 2026-12-25 on a clean clone of commit beaa5ee. signoff/mirror.toml and signoff/replica_core.toml end SIGNOFF PASS under it. signoff/pvtmon.toml ends SIGNOFF FAIL: its three planted faults are caught (the layout fault is in signoff/mirror.toml, whose release run catches it too) and 15 of its 16 row items pass, but temperature_error has no figure, because 3 of its 36 sample runs lose Newton at ff_hot, and its 3 sigma figures miss 3 K in the runs that do measure it (signoff/pending). No release can be cut while that row is open.
+Run D is the CI run of commit 9870e2f on a clean clone (.ci/run, green, 23 min 15 s on 8 cores). The channel bench now starts each frame from power-up, with the supplies ramped over 1 us and rst_n held low for 20 us, so no bench needs the transient fallback (doc/notes/channel-sample-operating-point.md). The clock reaches the sequencer's bridge with no load capacitor, which makes each transistor frame 2.4 times faster, and the sequencer wrapper runs on a 10 ps grid so that ngspice may step back by a few ps (doc/notes/ci-run-time.md, doc/notes/cosim-time-reversal.md). The model tries first the guesses that served its last run, so the ss_cold sample 7 run that stopped run C ends in 35 s. Every transistor row reads as in run C to the digits shown, and so do the model_agreement, logic and flow rows. The spec check took 987 s and the fault check 381 s. All 36 model sample runs gave a figure, and temperature_error reads 3.84, 11.80 and 3.05 K (mean + 3 sigma of 12) at tt, ss_cold and ff_hot against 3 K, so signoff/pvtmon.toml ends SIGNOFF OPEN with that row its only open one. All four planted faults are caught.
+
+`signoff run --release` was tried on 2026-12-26 on the clean clone of run D (commit 9870e2f). signoff/mirror.toml and signoff/replica_core.toml end SIGNOFF PASS under it. signoff/pvtmon.toml ends SIGNOFF FAIL: its three planted faults are caught (the layout fault is in signoff/mirror.toml, whose release run catches it too) and 15 of its 16 row items pass, but temperature_error reads 11.80 K at ss_cold (mean + 3 sigma of 12 samples, with 3.84 and 3.05 K at tt and ff_hot) against 3 K. That row stands in signoff/pending with three recorded attempts, so no release is signed off.
 
 The flow reports 772 uW for the sequencer at 100 MHz with the typical library and 10 % input activity (run B), about 640 uA from a 1.2 V supply, beside the 57.2 uA that the analog channel draws at tt.
 

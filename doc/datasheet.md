@@ -85,7 +85,7 @@ PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps
 
 ## Performance
 
-Figures from run C, the CI run (.ci/run) of commit 3d539c5 on a clean clone on 2026-12-25, after the start-up change of the PTAT core. The mirror and the replica core are simulated from their Magic extraction in every transistor run, in a channel of schematic blocks with junction areas and estimated wire loads.
+Figures from run D, the CI run (.ci/run) of commit 9870e2f on a clean clone on 2026-12-26. In that run the channel bench starts each frame from power-up (supplies ramped over 1 us, rst_n low for 20 us), as a die does, and reads the same codes as the start from an operating point did in run C. The mirror and the replica core are simulated from their Magic extraction in every transistor run, in a channel of schematic blocks with junction areas and estimated wire loads.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -98,10 +98,10 @@ Figures from run C, the CI run (.ci/run) of commit 3d539c5 on a clean clone on 2
 | Start-up, worst supply ramp (5 us) | 3.55 us | 4.44 us | 2.98 us | transistors |
 | Phase margin (55 deg) | 70.8 deg | 70.7 deg | 59.8 deg | transistors |
 | Temperature error after trim, plain run (3 K) | 2.72 K | 2.85 K | 2.31 K | model |
-| Temperature error after trim, 12 samples (3 K, 3 sigma) | not met | not met | not met | model |
+| Temperature error after trim, 12 samples (3 K, mean + 3 sigma) | 3.84 K, not met | 11.8 K, not met | 3.05 K, not met | model |
 | Model against transistors, code_t (1 LSB) | 1 (167, 168) | 1 (240, 241) | 1 (109, 110) | model and transistors |
 
-The temperature row is not met. Run C measured no 3 sigma figure, because the model run of ss_cold sample 7 did not finish within signoff's 20-minute limit (run B lost Newton in 3 of its 36 sample runs at ff_hot instead). The runs recorded in doc/notes/model-temperature-error.md give 3.95 K at tt and 3.2 K at ff_hot, and 2 ss_cold samples of 12 overflow at -20 C. The worst error of each sample holds half a count of the 8-bit reading (1.4 K at 100 C at tt, 1.7 K at ff_hot) and about 0.6 K from the readout law, and the mismatch spread of the PTAT core adds 0.45 to 0.7 K sigma. doc/notes/model-temperature-error.md has the attempts.
+The temperature row is not met. In run D all 36 sample runs of the model gave a figure. The worst error of a sample is 1.4 to 2.9 K at tt and 1.8 to 2.6 K at ff_hot, but the spread over 12 samples puts mean + 3 sigma at 3.84 and 3.05 K. At ss_cold two samples read 10.7 and 7.8 K, because their temperature current leaves the 0.8 uA window at -20 C (0.750 and 0.754 uA), and the other ten read 1.5 to 3.1 K. The worst error of each sample holds half a count of the 8-bit reading (1.4 K at 100 C at tt, 1.7 K at ff_hot) and about 0.6 K from the readout law, and the mismatch spread of the PTAT core adds 0.45 to 0.7 K sigma. doc/notes/model-temperature-error.md has the attempts.
 
 ![temperature error](datasheet/temperature_error.png)
 
@@ -148,4 +148,4 @@ In use, a reading N gives the temperature T that solves R(T) / (NF(T) · T) = N 
 
 ## Logic
 
-pvtmon_seq has 96 flip-flops. It goes through the kit's stock OpenROAD flow (flow/run.sh) with no violation after routing and positive setup and hold slack at the slow and fast libraries with a 5 % derate. The flow's power report at 100 MHz with the typical library and 10 % input activity is 772 uW (run C), about 640 uA from a 1.2 V digital supply, beside 57 uA for the analog channel at tt. The 96 flip-flops on the free-running clock take most of it.
+pvtmon_seq has 96 flip-flops. It goes through the kit's stock OpenROAD flow (flow/run.sh) with no violation after routing and positive setup and hold slack at the slow and fast libraries with a 5 % derate. The flow's power report at 100 MHz with the typical library and 10 % input activity is 772 uW (run D), about 640 uA from a 1.2 V digital supply, beside 57 uA for the analog channel at tt. The 96 flip-flops on the free-running clock take most of it.
