@@ -155,7 +155,7 @@ class ChannelRuns:
         folder.mkdir(exist_ok=True)
         seeds = [".nodeset " + line[4:] for line in state.read_text().splitlines()
                  if line.startswith(".ic ") and "xdut.ramp" not in line and "xdut.xramp." not in line]
-        for corner in ("tt", "ss_cold", "ff_hot"):
+        for corner in MAIN_CORNERS:
             (folder / f"idle_{corner}.nodeset").write_text("\n".join(seeds) + "\n")
         self.guesses.insert(1, folder)
 
