@@ -51,7 +51,7 @@ Rcsel0 csel0_src code_sel0 50
 Cat atest 0 10p
 
 * Channel under test
-Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read chop0 chop1 cmp pvtmon
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pvtmon_cosim.vvp"] delay=10p
 
 .control

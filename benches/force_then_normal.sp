@@ -78,7 +78,7 @@ Dclamp clamp atest tester_clamp
 .model tester_clamp d(is=1e-14 n=1)
 
 * Channel under test
-Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read chop0 chop1 cmp pvtmon
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/pvtmon_cosim.vvp"] delay=10p
 
 * Start from the settled force-mode state, since the bridges read low during the operating point

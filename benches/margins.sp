@@ -27,9 +27,9 @@ Saturation margins of the sinks and cascodes, schematic
 * Supply, reference and one channel per instance at the ramp top
 Vdd vdd 0 {vdd}
 Vref vref 0 0.6
-Xn vdd 0 vref atestn vdd 0 0 0 vdd 0 0 cmpn rampn pvtmon_ramp
-Xp vdd 0 vref atestp 0 vdd 0 0 vdd 0 0 cmpp rampp pvtmon_ramp
-Xt vdd 0 vref atestt 0 0 vdd 0 vdd 0 0 cmpt rampt pvtmon_ramp
+Xn vdd 0 vref atestn vdd 0 0 0 vdd 0 0 0 0 cmpn rampn pvtmon_ramp
+Xp vdd 0 vref atestp 0 vdd 0 0 vdd 0 0 0 0 cmpp rampp pvtmon_ramp
+Xt vdd 0 vref atestt 0 0 vdd 0 vdd 0 0 0 0 cmpt rampt pvtmon_ramp
 Catn atestn 0 10p
 Catp atestp 0 10p
 Catt atestt 0 10p

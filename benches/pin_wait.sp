@@ -47,9 +47,9 @@ Xpin50 pin50 hold vdd tester cpin=50p
 Xpin100 pin100 hold vdd tester cpin=100p
 
 * One channel for each pin
-X15 vdd 0 vref pin15 low low low high high tb_force low cmp15 pvtmon
-X50 vdd 0 vref pin50 low low low high high tb_force low cmp50 pvtmon
-X100 vdd 0 vref pin100 low low low high high tb_force low cmp100 pvtmon
+X15 vdd 0 vref pin15 low low low high high tb_force low low low cmp15 pvtmon
+X50 vdd 0 vref pin50 low low low high high tb_force low low low cmp50 pvtmon
+X100 vdd 0 vref pin100 low low low high high tb_force low low low cmp100 pvtmon
 
 .control
 set noaskquit

@@ -41,9 +41,9 @@ Rreft vref vreft 1k
 * One channel per instance, ramp released
 * The comparator stays in auto-zero. Its ramp-side gate draws no current at DC either way,
 * and out of auto-zero its stored node floats, where Newton fails near the trip point.
-Xn vdd 0 vrefn atestn vdd 0 0 0 vdd 0 0 cmpn rampn pvtmon_ramp
-Xp vdd 0 vrefp atestp 0 vdd 0 0 vdd 0 0 cmpp rampp pvtmon_ramp
-Xt vdd 0 vreft atestt 0 0 vdd 0 vdd 0 0 cmpt rampt pvtmon_ramp
+Xn vdd 0 vrefn atestn vdd 0 0 0 vdd 0 0 0 0 cmpn rampn pvtmon_ramp
+Xp vdd 0 vrefp atestp 0 vdd 0 0 vdd 0 0 0 0 cmpp rampp pvtmon_ramp
+Xt vdd 0 vreft atestt 0 0 vdd 0 vdd 0 0 0 0 cmpt rampt pvtmon_ramp
 Catn atestn 0 10p
 Catp atestp 0 10p
 Catt atestt 0 10p

@@ -5,8 +5,8 @@ PTAT core and its loop op-amp over mismatch
 Vdd vdd 0 {vdd}
 
 * Wire the core and its amplifier as in the channel
-Xcore va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgc vdd 0 ptat_core
-Xop1 vb va vg ibo1 vdd 0 opamp_ptat
+Xcore va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgc chop0 chop1 vdd 0 ptat_core
+Xop1 vb va vg ibo1 chop0 vdd 0 opamp_ptat
 
 * Load the bias outputs as in the start-up bench
 Xload2 ibo2 ibo2 n2 0 sg13_lv_nmos w=8u l=2u ad=2.4p as=2.4p pd=16.6u ps=16.6u

@@ -99,7 +99,7 @@ Xb_tb_read tb_read 0 vdd 0 sg13g2_buf_1
 Cat atest 0 10p
 
 * Channel under test, comparator loaded by a logic input
-Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read chop0 chop1 cmp pvtmon
 Xload cmp_load cmp vdd 0 sg13g2_buf_1
 
 * Start in the hold, since the bridges read low during the operating point

@@ -7,9 +7,9 @@ Loop gain of the op-amp loops and the PTAT sink regulator, broken in place
 * Channel wired as pvtmon with three loop breaks
 * Each break is a 0 V source with a current source on its driving side.  The instance is
 * named xdut, so the channel's own operating-point guesses apply.
-.subckt pvtmon_loops vdd vss vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp
-Xcore va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgcs vdd vss ptat_core
-Xop1 vb va out1 ibo1 vdd vss opamp_ptat
+.subckt pvtmon_loops vdd vss vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read chop0 chop1 cmp
+Xcore va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgcs chop0 chop1 vdd vss ptat_core
+Xop1 vb va out1 ibo1 chop0 vdd vss opamp_ptat
 Vbreak1 out1 vg dc 0 ac 0
 Ibreak1 vss out1 dc 0 ac 0
 Xgb gp fb drv vdd vss gatebias
@@ -28,7 +28,7 @@ Xtb atest isense ramp tb_force tb_read vdd vss testbus
 * Hold the channel idle with the temperature channel selected
 Vdd vdd 0 {vdd}
 Vref vref 0 0.6
-Xdut vdd 0 vref atest 0 0 vdd vdd vdd 0 0 cmp pvtmon_loops
+Xdut vdd 0 vref atest 0 0 vdd vdd vdd 0 0 0 0 cmp pvtmon_loops
 Cat atest 0 10p
 Ccmp cmp 0 5f
 
@@ -73,6 +73,7 @@ set names = ( ptat gatebias sink )
 set drivers = ( out1 out2 vgc )
 set loads = ( vg drv vgcs )
 set pm_min = 999
+set gm_min = 999
 set found = 0
 foreach n 1 2 3
   set name = $names[$n]
@@ -112,12 +113,31 @@ foreach n 1 2 3
         set pm_min = "$&pm"
       end
     end
+
+* Take the gain margin at the first -180 degree crossing above the unity frequency
+    let f180 = -1
+    meas ac f180 when phase_deg=-180 from=fu
+    if f180 > 0
+      let g180 = 999
+      meas ac g180 find gain_db at=f180
+      let gm = -g180
+      let f180_mhz = f180 / 1e6
+      echo "f_180_{$name}_mhz = $&f180_mhz"
+      echo "gm_{$name}_db = $&gm"
+      if gm < $gm_min
+        set gm_min = "$&gm"
+      end
+    else
+      let gtop = gain_db[length(gain_db) - 1]
+      echo "phase_180_{$name} = none below 1 GHz, gain there $&gtop dB"
+    end
   end
 end
 
 * Print the smallest margin only when every loop crossed
 if $found = 3
   echo "pm_min_deg = $pm_min"
+  echo "gm_min_db = $gm_min"
 end
 end
 .endc

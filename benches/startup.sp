@@ -14,7 +14,7 @@ Rref vref_src vref 1k
 Cref vref 0 10p
 
 * Whole channel idle, static controls on the supply
-Xdut vdd 0 vref atest 0 0 vdd vdd vdd 0 0 cmp pvtmon
+Xdut vdd 0 vref atest 0 0 vdd vdd vdd 0 0 0 0 cmp pvtmon
 Cat atest 0 10p
 Ccmp cmp 0 5f
 

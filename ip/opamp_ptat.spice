@@ -1,6 +1,6 @@
 * PTAT loop op-amp
 
-.subckt opamp_ptat inp inn out ibias vdd vss
+.subckt opamp_ptat inp inn out ibias chop vdd vss
 
 * Mirror the bias current
 * Each NMOS source is a self-cascode pair, a wide short device over a narrow long one.  A single

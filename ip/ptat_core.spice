@@ -1,6 +1,6 @@
 * PTAT current core
 
-.subckt ptat_core va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgcs vdd vss
+.subckt ptat_core va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgcs chop0 chop1 vdd vss
 * The regulating amplifier's output (vgc) and the sink cascode gate (vgcs) are separate
 * ports, so that the stability bench can break that loop in place.  The channel joins them.
 

@@ -1,10 +1,10 @@
 * EmergePVTMonitor channel
 
-.subckt pvtmon vdd vss vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp
+.subckt pvtmon vdd vss vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read chop0 chop1 cmp
 
 * PTAT core and its loop amplifier
-Xcore va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgc vdd vss ptat_core
-Xop1 vb va vg ibo1 vdd vss opamp_ptat
+Xcore va vb vg isense sel_t ibo1 ibo2 ibc ibm ibr vgc vgc chop0 chop1 vdd vss ptat_core
+Xop1 vb va vg ibo1 chop0 vdd vss opamp_ptat
 
 * PMOS replica gate line
 Xgb gp fb drv vdd vss gatebias

@@ -66,7 +66,9 @@ Vrst ramp_rst vdd 0
 Vaz az vdd 0
 Vforce tb_force {force} 0
 Vread tb_read 0 0
-Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+Vchop0 chop0 0 0
+Vchop1 chop1 0 0
+Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read chop0 chop1 cmp pvtmon
 """
 
 # Power the channel up from 0 V and keep its state at the end, since Newton and the

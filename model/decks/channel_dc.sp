@@ -27,6 +27,8 @@ Vramp_rst ramp_rst 0 {reset_v}
 Vaz az 0 {{vdd}}
 Vtb_force tb_force 0 {force_v}
 Vtb_read tb_read 0 0
+Vchop0 chop0 0 0
+Vchop1 chop1 0 0
 Ccmp cmp 0 5f
 
 * Tester pin, floating except in read mode
@@ -34,7 +36,7 @@ Vpin pin 0 {pin_v}
 Rpin pin atest {pin_r}
 Cat atest 0 10p
 
-Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read cmp pvtmon
+Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read chop0 chop1 cmp pvtmon
 
 * Ramp net held, or left to the reset switch through a large resistor
 Vramp ramp_hold 0 {ramp_v} ac 1
