@@ -56,7 +56,7 @@ Xdut vdd 0 vref atest sel_n sel_p sel_t ramp_rst az tb_force tb_read chop0 chop1
 
 .control
 set noaskquit
-save sel_n ramp_rst az valid c7 c6 c5 c4 c3 c2 c1 c0 vdd#branch vcap#branch
+save sel_n ramp_rst az cmp valid c7 c6 c5 c4 c3 c2 c1 c0 vdd#branch vcap#branch
 save @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
 tran 5n $&t_stop uic
 let failed = 0
@@ -64,7 +64,9 @@ let half = vdd_v/2
 
 * Sense current of each conversion at the end of its settle
 * The three steering devices stay schematic after extraction. Their sum is the mirror's
-* input current, deselected leakage included.
+* input current, deselected leakage included. The PTAT core chops with a 160 ns period,
+* so the current is averaged over the last two periods before az falls, and its peak-to-peak
+* ripple over the same window is printed.
 let i_steer = @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] + @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
 let i_sense = vector(3)
 let slot = 0
@@ -76,15 +78,42 @@ foreach name n p t
     echo "channel failed: no auto-zero end in conversion $name"
     let failed = 1
   else
-    let t_at = t_az - 5n
+    let t_to = t_az - 5n
+    let t_from = t_to - 320n
     let i_at = 0
-    meas tran i_at FIND i_steer AT=$&t_at
-    if i_at <= 0
+    let i_low = 0
+    let i_high = 0
+    meas tran i_at AVG i_steer FROM=$&t_from TO=$&t_to
+    meas tran i_low MIN i_steer FROM=$&t_from TO=$&t_to
+    meas tran i_high MAX i_steer FROM=$&t_from TO=$&t_to
+    if i_at <= 0 | i_low <= 0
       let failed = 1
     end
     let i_sense[slot] = i_at
     let i_ua = i_at*1e6
+    let ripple_pct = 100*(i_high - i_low)/i_at
     echo "i_{$name}_ua = $&i_ua"
+    echo "chop_ripple_{$name}_pct = $&ripple_pct"
+  end
+  let slot = slot + 1
+end
+
+* Time from each release to the comparator edge, in clock cycles, not rounded
+let slot = 0
+foreach name n p t
+  let edge = slot + 1
+  let t_release = -1
+  let t_edge = -1
+  meas tran t_release WHEN v(ramp_rst)=$&half FALL=$&edge TD=$&t_start
+  if t_release > 0
+    meas tran t_edge WHEN v(cmp)=$&half RISE=1 FROM=$&t_release
+  end
+  if t_release < 0 | t_edge < 0
+    echo "channel failed: no release or comparator edge in conversion $name"
+    let failed = 1
+  else
+    let cycles = (t_edge - t_release)*fclk
+    echo "cycles_{$name} = $&cycles"
   end
   let slot = slot + 1
 end

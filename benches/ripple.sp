@@ -3,9 +3,10 @@ EmergePVTMonitor crossing-time shift under supply ripple
 .include $ROOT/ip/pvtmon.spice
 .include $ROOT/ip/replica.spice
 
-.param channel=1 slot=2u
+.param channel=1 slot=3.52u
 .param f_ripple=25.3e6 v_ripple=30m t_edge=200p
-.param t_pre=500n t_az=300n t_gap=40n phases=16
+.param t_pre=500n t_az=300n t_gap=40n phases=18
+.param t_chop=160n
 .param t_on={t_pre + slot}
 .param t_stop={t_pre + (phases + 2)*slot}
 .csparam channel={channel}
@@ -15,6 +16,7 @@ EmergePVTMonitor crossing-time shift under supply ripple
 .csparam t_az={t_az}
 .csparam t_gap={t_gap}
 .csparam phases={phases}
+.csparam slot={slot}
 
 * Operating-point guesses of this channel and corner
 * Pick them by the kit's process parameter, since .if cannot read the temperature
@@ -81,6 +83,11 @@ aor_az [d_azw d_done] d_az or_gate
 actl [d_rst d_az] [o_ramp_rst o_az] dac_vdd
 .model dac_vdd dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
 
+* Chop lines, Gray states 00, 01, 11, 10 of 40 ns each
+* The period is timed so that every release starts a state 00, as the sequencer releases.
+Vchop0 q_chop0 0 pulse(0 {vdd} {t_pre + t_az + t_gap - 5*t_chop + t_chop/4} 100p 100p {t_chop/2 - 100p} {t_chop})
+Vchop1 q_chop1 0 pulse(0 {vdd} {t_pre + t_az + t_gap - 5*t_chop + t_chop/2} 100p 100p {t_chop/2 - 100p} {t_chop})
+
 * Control pins through kit buffers on the same supply
 Rq_sel_n q_sel_n b_sel_n 1k
 Rq_sel_p q_sel_p b_sel_p 1k
@@ -94,6 +101,12 @@ Xb_az az b_az vdd 0 sg13g2_buf_1
 Xb_ramp_rst ramp_rst b_ramp_rst vdd 0 sg13g2_buf_1
 Xb_tb_force tb_force 0 vdd 0 sg13g2_buf_1
 Xb_tb_read tb_read 0 vdd 0 sg13g2_buf_1
+Rq_chop0 q_chop0 b_chop0 1k
+Rq_chop1 q_chop1 b_chop1 1k
+Xb_chop0 chop0 b_chop0 vdd 0 sg13g2_buf_1
+Xb_chop1 chop1 b_chop1 vdd 0 sg13g2_buf_1
+Cw_chop0 chop0 0 5f
+Cw_chop1 chop1 0 5f
 
 * Test pin idle
 Cat atest 0 10p
@@ -109,10 +122,11 @@ Xload cmp_load cmp vdd 0 sg13g2_buf_1
 set noaskquit
 echo "ripple: channel $&channel, one clean conversion, then $&phases phases and a repeat of the first"
 
-* Size the slot from the sense current at the operating point
+* Check the slot against the sense current at the operating point
 * A 2 ns transient gives the operating point with the bridges held as in the hold. Take the
-* largest ramp capacitance of the corners and 10 % for the ramp node, and round the slot to
-* whole ripple periods plus one phase step, so each conversion moves one step along.
+* largest ramp capacitance of the corners and 10 % for the ramp node. The slot is 22 chop
+* periods, so that each release starts a chop period, and that is 89.056 ripple periods, so
+* each conversion moves 0.056 of a ripple period along and 18 phases span 0.95 of it.
 save @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
 tran 0.1n 2n
 let i_all = @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] + @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
@@ -121,21 +135,24 @@ if i_steer < 0.3u
   echo "ripple failed: sense current $&i_steer A at the operating point"
   quit 1
 end
-let period = 1/f_ripple
 let t_ramp = 1.1*3.3p*0.6/i_steer
 let t_need = t_az + t_gap + t_ramp + 100n
-let periods = ceil(t_need/period)
-let slot_len = (periods + 1/phases)*period
+let slot_len = slot
 let t_stop = t_pre + (phases + 2)*slot_len
 let i_ua = i_steer*1e6
 let slot_ns = slot_len*1e9
+let step = slot_len*f_ripple - floor(slot_len*f_ripple)
 echo "i_sense_ua = $&i_ua"
 echo "slot_ns = $&slot_ns"
+echo "phase_step = $&step"
+if t_need > slot_len
+  echo "ripple failed: a ramp of $&t_ramp s does not fit the slot"
+  quit 1
+end
 
 * Keep the slot in variables, since the transient makes a new plot
 set slot_len = "$&slot_len"
 set t_stop = "$&t_stop"
-alterparam slot = $slot_len
 
 * Run every conversion in one transient
 reset

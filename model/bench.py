@@ -14,9 +14,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from channel_runs import ChannelRuns  # noqa: E402
 from comparator_runs import run_comparator  # noqa: E402
-from pvtmon_model import (TRIM_TEMP, Channel, LinearLaw, kit_law, offset_cycles,  # noqa: E402
-                          temperature_errors, worst)
+from pvtmon_model import (TRIM_TEMP, Channel, fitted_law, kit_law, offset_cycles, temperature_errors,  # noqa: E402
+                          trim_code, unquantized_code, worst)
 from spice import ROOT, BlockRunError, read_echo, replica_parent, run, spiceinit  # noqa: E402
+
+# Seed of the comparator noise in the tester's trim, the same for every corner and sample
+TRIM_SEED = 27
 
 
 def environment():
@@ -33,8 +36,6 @@ def block_runs(run_dir, header, netlist, vdd, temp):
     channel = ChannelRuns(run_dir, header, netlist, vdd, temp)
     print("model: sense current against temperature", flush=True)
     temps, sense, isense, ramp_start = channel.sense()
-    print("model: read-mode current", flush=True)
-    read_temps, read = channel.read(temps, isense)
     print("model: mirror copy against ramp level", flush=True)
     copy_temps, copy_levels, copy_ratio = channel.copy()
     print("model: ramp net capacitance", flush=True)
@@ -50,15 +51,15 @@ def block_runs(run_dir, header, netlist, vdd, temp):
     delay = np.array([[comparator["delay_ns"][(t, s)] * 1e-9 for s in slopes] for t in cmp_temps])
     noise = math.hypot(np.interp(temp, cmp_temps, [comparator["store_noise_mv"][t] for t in cmp_temps]),
                        np.interp(temp, cmp_temps, [comparator["compare_noise_mv"][t] for t in cmp_temps]))
-    return Channel(temps=temps, sense=sense, ramp_start=ramp_start, read_temps=read_temps, read=read,
-                   copy_temps=copy_temps, copy_levels=copy_levels, copy_ratio=copy_ratio,
+    return Channel(temps=temps, sense=sense, ramp_start=ramp_start, copy_temps=copy_temps, copy_levels=copy_levels, copy_ratio=copy_ratio,
                    cap_levels=cap_levels, cap_node=cap_ramp - az_cap + charge, cap_lone=float(np.mean(cap_lone)),
                    delay_temps=np.array(cmp_temps), delay_slopes=np.array(slopes), delay=delay,
                    noise_mv=float(noise), offset=offset_cycles())
 
 
 def transistor_conversion(run_dir, header, netlist):
-    """Run the channel bench's frame on transistors in this run's netlist and return code_t."""
+    """Run the channel bench's frame on transistors in this run's netlist and return code_t, the
+    unrounded cycles from its release to the comparator edge, and its sense current."""
     deck = (ROOT / "benches" / "channel.sp").read_text()
     title, body = deck.split("\n", 1)
     replica = replica_parent(run_dir)
@@ -68,30 +69,46 @@ def transistor_conversion(run_dir, header, netlist):
     body = body.replace("$ROOT", str(ROOT))
     deck = f"{title}\n.include {header}\n.include {netlist}\n{body}"
     log = run(run_dir, "transistor_frame", deck)
-    return int(read_echo(log, "code_t", 1)[0]), read_echo(log, "i_t_ua", 1)[0]
+    return int(read_echo(log, "code_t", 1)[0]), read_echo(log, "cycles_t", 1)[0], read_echo(log, "i_t_ua", 1)[0]
 
 
 def main():
     run_dir, header, netlist, vdd, temp, seed = environment()
     spiceinit(run_dir)
     channel = block_runs(run_dir, header, netlist, vdd, temp)
-    law = kit_law()
 
-    # Temperature error after the trim, and without each of its three fixes
-    errors = temperature_errors(channel, law)
+    # Save the parameters first, since the readout law is fitted from them
+    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
+              for key, value in vars(channel).items()}
+    parameters = run_dir / "model_parameters.json"
+    parameters.write_text(json.dumps({"channel": record}, indent=1))
+    law = fitted_law()
+
+    # Trim as the tester does, with the comparator noise drawn from a fixed seed
+    sense_trim = channel.sense_at(TRIM_TEMP)
+    trim, transitions = trim_code(channel, sense_trim, np.random.default_rng(TRIM_SEED))
+    exact = unquantized_code(channel, sense_trim, TRIM_TEMP)[0]
+
+    # Temperature error after the trim, and with an exact trim or the kit's law instead
+    errors = temperature_errors(channel, law, trim)
     figures = {
         "temp_error_c": abs(worst(errors)),
         "temp_error_signed_c": worst(errors),
-        "temp_error_linear_law_c": abs(worst(temperature_errors(channel, LinearLaw()))),
-        "temp_error_quantized_trim_c": abs(worst(temperature_errors(channel, law, search=False))),
-        "temp_error_raw_read_c": abs(worst(temperature_errors(channel, law, read_fix=False))),
+        "temp_error_exact_trim_c": abs(worst(temperature_errors(channel, law))),
+        "temp_error_kit_law_c": abs(worst(temperature_errors(channel, kit_law(), trim))),
+        "trim_code": trim,
+        "trim_residue_counts": trim - exact,
+        "trim_first_na": transitions[0][0] * 1e9,
+        "trim_second_na": transitions[1][0] * 1e9,
     }
 
-    # Block figures at the corner's own temperature
+    # Block figures at the corner's own temperature and at the ends of the range
     sense = channel.sense_at(temp)
     figures.update({
         "i_t_ua": sense * 1e6,
-        "read_excess_trim_pct": 100 * (channel.read_at(TRIM_TEMP) / channel.sense_at(TRIM_TEMP) - 1),
+        "i_t_m20_ua": channel.sense_at(-20.0) * 1e6,
+        "code_t_m20": channel.code(channel.sense_at(-20.0), -20.0),
+        "code_t_100": channel.code(channel.sense_at(100.0), 100.0),
         "ratio_100_27": channel.sense_at(100) / channel.sense_at(TRIM_TEMP),
         "ramp_extra_ff": channel.extra_cap() * 1e15,
         "cap_cmim_pf": channel.cap_lone * 1e12,
@@ -101,20 +118,19 @@ def main():
         "jitter_lsb_estimate": channel.jitter_lsb(temp),
     })
 
-    # Save the parameters for the records
-    record = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
-              for key, value in vars(channel).items()}
-    (run_dir / "model_parameters.json").write_text(json.dumps({"figures": figures, "channel": record}, indent=1))
-
     # Compare with a transistor conversion in plain runs only
     if not seed:
         print("model: transistor conversion of one frame", flush=True)
-        code, current = transistor_conversion(run_dir, header, netlist)
+        code, cycles, current = transistor_conversion(run_dir, header, netlist)
         figures["code_t_transistor"] = code
+        figures["cycles_t_transistor"] = cycles
+        figures["i_t_transistor_ua"] = current
         figures["code_t_diff_lsb"] = abs(figures["code_t_model"] - code)
+        figures["code_t_diff_cycles"] = figures["model_cycles_t"] - cycles
     else:
         print("model: mismatch sample, block runs only", flush=True)
 
+    parameters.write_text(json.dumps({"figures": figures, "channel": record}, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,6 +1,6 @@
 # Conversion and temperature readout of the channel
 
-import math
+import json
 import os
 import re
 from dataclasses import dataclass
@@ -13,19 +13,20 @@ VREF = 0.6
 CODE_MAX = 255
 KELVIN = 273.15
 
-# Tester's trim at wafer sort
+# Tester's trim at wafer sort: forced-current step, conversions a step, steps at most
 TRIM_TEMP = 27.0
-FORCE_CURRENT = 1e-6
-SEARCH_STEP = 5e-4
-
-# Read-mode current over the conversion's own at 27 C, typical corner, from the plain model run
-# at tt (make model, 2026-12-25). The tester divides it out of the read-mode current.
-READ_EXCESS = 0.00189
+TRIM_STEP = 0.25e-9
+TRIM_CONVERSIONS = 256
+TRIM_STEPS_MAX = 400
 
 # Temperatures at which the readout is judged
 TEMPS = np.linspace(-20.0, 100.0, 2401)
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Readout law, fitted by model/fit_law.py
+LAW_FILE = ROOT / "model" / "readout_law.json"
+LAW_DEGREE = 3
 
 
 def offset_cycles(rtl=ROOT / "rtl" / "pvtmon_seq.sv"):
@@ -55,6 +56,13 @@ class KitLaw:
         """PTAT current up to a scale: NF(T) * T / R(T)."""
         return self.emission(temp) * (np.asarray(temp) + KELVIN) / self.resistance(temp)
 
+    def temperature(self, ratio):
+        """Temperature at which code / code(27 C) = I(27 C) / I(T)."""
+        grid = np.linspace(-80.0, 200.0, 28001)
+        values = self.current(self.tnom) / self.current(grid)
+        order = np.argsort(values)
+        return np.interp(np.asarray(ratio, dtype=float), values[order], grid[order])
+
 
 def model_block(text, name):
     match = re.search(rf"^\.model\s+{re.escape(name)}\b(.*?)(?=^\.model|^\.ends|\Z)", text, re.S | re.M | re.I)
@@ -83,6 +91,28 @@ def kit_law(models=None):
                   tnf=model_value(bipolar, "tnf", "npn13G2_NX_vbic"))
 
 
+@dataclass
+class PolynomialLaw:
+    """The channel's own readout law: temperature as a polynomial of code(27 C) / code, which is
+    close to linear in temperature."""
+    coefficients: tuple
+
+    def temperature(self, ratio):
+        return np.polyval(self.coefficients, 1 / np.asarray(ratio, dtype=float))
+
+
+def fitted_law(path=LAW_FILE):
+    """Read the committed readout law."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"no readout law at {path}")
+    record = json.loads(path.read_text())
+    coefficients = record.get("coefficients")
+    if not coefficients or len(coefficients) != LAW_DEGREE + 1:
+        raise ValueError(f"{path} holds no law of degree {LAW_DEGREE}")
+    return PolynomialLaw(tuple(float(value) for value in coefficients))
+
+
 class LinearLaw(KitLaw):
     """Temperature read as 1/T, with no resistor or emission term."""
 
@@ -96,8 +126,6 @@ class Channel:
     temps: np.ndarray          # C
     sense: np.ndarray          # conversion's own sense current, A
     ramp_start: np.ndarray     # ramp level at release, V
-    read_temps: np.ndarray
-    read: np.ndarray           # read-mode pin current, A
     copy_temps: np.ndarray
     copy_levels: np.ndarray    # V
     copy_ratio: np.ndarray     # [temp, level], current into the ramp over the sense current
@@ -112,11 +140,6 @@ class Channel:
 
     def sense_at(self, temp):
         return np.interp(temp, self.temps, self.sense)
-
-    def read_at(self, temp):
-        if not self.read_temps[0] - 1e-6 <= temp <= self.read_temps[-1] + 1e-6:
-            raise ValueError(f"no read-mode current at {temp} C")
-        return float(np.interp(temp, self.read_temps, self.read))
 
     def copy_at(self, temps, levels):
         """Copy ratio on a grid of temperatures (rows) and ramp levels (columns)."""
@@ -177,41 +200,58 @@ class Channel:
         return float(np.mean(self.cap_at(levels)) - self.cap_lone)
 
 
-def transition_capacitance(channel, search=True):
-    """The capacitance that the tester finds at 27 C from force-mode codes.
-
-    With search, the forced current is raised in 0.05 % steps until code_f changes, and the
-    capacitance is the one at which the ideal law puts that change. Without it, the single code at
-    1 uA is taken as exact."""
-    first = channel.code(FORCE_CURRENT, TRIM_TEMP)
-    if not search:
-        return first * FORCE_CURRENT / (VREF * F_CLK)
-    currents = FORCE_CURRENT * (1 + SEARCH_STEP * np.arange(1, 4001))
-    changed = np.nonzero(channel.codes(currents, TRIM_TEMP) != first)[0]
-    if not len(changed):
-        raise ValueError("code_f did not change over the search")
-    return (first - 0.5) * currents[changed[0]] / (VREF * F_CLK)
+def unquantized_code(channel, currents, temps):
+    """Code before rounding: the code steps from k to k - 1 where this crosses k - 0.5."""
+    return channel.cycles(currents, temps) + 1 - channel.offset
 
 
-def readout(codes, scale, law):
-    """Temperatures whose law value puts the reading at each code: law(T) = scale / code."""
-    grid = np.linspace(-80.0, 200.0, 28001)
-    values = law.current(grid)
-    codes = np.asarray(codes, dtype=float)
-    with np.errstate(divide="ignore"):
-        targets = np.where(codes > 0, scale / np.maximum(codes, 1e-30), np.inf)
-    readings = np.interp(targets, values, grid)
-    return np.where(codes > 0, readings, np.nan)
+def trim_code(channel, current, rng, temp=TRIM_TEMP, step=TRIM_STEP, conversions=TRIM_CONVERSIONS):
+    """The tester's trim value: the channel's unquantized code at zero forced current.
+
+    Force mode with the channel selected adds the forced current to the sense current. The tester
+    raises it in steps and takes the first two code_f transitions, each as the 50 % point of
+    conversions that carry the comparator's noise, then extrapolates 1 / code linearly in the
+    forced current back to zero. Returns the trim value and the two transitions."""
+    sigma = channel.jitter_lsb(temp)
+
+    def fraction_below(forced, level):
+        exact = unquantized_code(channel, current + forced, temp)[0]
+        codes = np.floor(exact + rng.normal(0.0, sigma, conversions) + 0.5)
+        return float(np.mean(codes < level))
+
+    # Take the code that most conversions give at zero forced current
+    exact = unquantized_code(channel, current, temp)[0]
+    start = int(np.median(np.floor(exact + rng.normal(0.0, sigma, conversions) + 0.5)))
+
+    # Sweep the forced current up through two transitions
+    forced = 0.0
+    transitions = []
+    for level in (start, start - 1):
+        previous = fraction_below(forced, level)
+        for _ in range(TRIM_STEPS_MAX):
+            forced += step
+            fraction = fraction_below(forced, level)
+            if fraction >= 0.5 > previous:
+                crossing = forced - step + (0.5 - previous) / (fraction - previous) * step
+                transitions.append((crossing, level - 0.5))
+                break
+            previous = fraction
+        else:
+            raise ValueError(f"code_f did not step below {level} within {TRIM_STEPS_MAX} steps")
+
+    # Extrapolate to zero forced current
+    (first, code_first), (second, code_second) = transitions
+    inverse = 1 / code_first - (1 / code_second - 1 / code_first) * first / (second - first)
+    return 1 / inverse, transitions
 
 
-def temperature_errors(channel, law, search=True, read_fix=True, temps=TEMPS):
-    """Error of the temperature reading after the one-point trim at 27 C, at each temperature."""
-    capacitance = transition_capacitance(channel, search)
-    current = channel.read_at(TRIM_TEMP)
-    if read_fix:
-        current /= 1 + READ_EXCESS
-    scale = capacitance * VREF * F_CLK / current * law.current(TRIM_TEMP)
-    return readout(channel.codes(channel.sense_at(temps), temps), scale, law) - temps
+def temperature_errors(channel, law, trim=None, temps=TEMPS):
+    """Error of the temperature reading after the one-point trim at 27 C, at each temperature.
+    Without a trim value the exact unquantized code at 27 C is taken."""
+    if trim is None:
+        trim = unquantized_code(channel, channel.sense_at(TRIM_TEMP), TRIM_TEMP)[0]
+    codes = channel.codes(channel.sense_at(temps), temps)
+    return law.temperature(codes / trim) - temps
 
 
 def worst(errors):

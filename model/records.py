@@ -12,8 +12,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from pvtmon_model import (F_CLK, TEMPS, TRIM_TEMP, VREF, Channel, LinearLaw, kit_law,  # noqa: E402
-                          temperature_errors, transition_capacitance, worst)
+from pvtmon_model import (F_CLK, TEMPS, TRIM_TEMP, VREF, Channel, LinearLaw, fitted_law, kit_law,  # noqa: E402
+                          temperature_errors, trim_code, worst)
+from bench import TRIM_SEED  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -51,8 +52,10 @@ def main():
         if subprocess.run(command.split(), cwd=ROOT).returncode != 0:
             raise SystemExit("records: the model runs failed")
 
-    law = kit_law()
+    law = fitted_law()
     channels = {corner: load(source, corner) for corner in CORNERS}
+    trims = {corner: trim_code(channel, channel.sense_at(TRIM_TEMP), np.random.default_rng(TRIM_SEED))[0]
+             for corner, (channel, _) in channels.items()}
     PICTURES.mkdir(parents=True, exist_ok=True)
     origin = f"`{command}`" if not args.source else f"the plain runs in {args.source}"
     lines = ["# Model records", "",
@@ -73,7 +76,7 @@ def main():
     # Temperature error after the trim
     plt, fig, axis = figure()
     for corner, (channel, _) in channels.items():
-        axis.plot(TEMPS, temperature_errors(channel, law), label=corner, linewidth=0.8)
+        axis.plot(TEMPS, temperature_errors(channel, law, trims[corner]), label=corner, linewidth=0.8)
     axis.axhline(3, color="k", linewidth=0.6)
     axis.axhline(-3, color="k", linewidth=0.6)
     axis.set_xlabel("Die temperature (C)")
@@ -106,43 +109,40 @@ def main():
     fig.savefig(PICTURES / "code_current.png")
     plt.close(fig)
 
-    # Readout law, trim search and read-mode correction, each with and without its fix
-    lines += ["", "## Temperature error with and without each fix", "",
+    # Readout law and trim, each against a simpler one
+    lines += ["", "## Temperature error by readout law and trim", "",
               "Worst error from -20 to 100 C after the trim at 27 C, in kelvin, with the error at -20, 27 and 100 C.", "",
               "| Corner | Case | Worst | -20 C | 27 C | 100 C |", "|---|---|---|---|---|---|"]
     for corner, (channel, figures) in channels.items():
-        cases = [("all fixes", temperature_errors(channel, law)),
-                 ("1/T law (R5 undone)", temperature_errors(channel, LinearLaw())),
-                 ("quantized code_f (R6 undone)", temperature_errors(channel, law, search=False)),
-                 ("raw read-mode current (C5 undone)", temperature_errors(channel, law, read_fix=False))]
+        cases = [("fitted law, tester's trim", temperature_errors(channel, law, trims[corner])),
+                 ("fitted law, exact trim", temperature_errors(channel, law)),
+                 ("kit's nominal law, tester's trim", temperature_errors(channel, kit_law(), trims[corner])),
+                 ("1/T law, tester's trim", temperature_errors(channel, LinearLaw(), trims[corner]))]
         for label, errors in cases:
             at = [errors[np.argmin(np.abs(TEMPS - temp))] for temp in (-20, 27, 100)]
             lines.append(f"| {corner} | {label} | {worst(errors):+.2f} | " + " | ".join(f"{value:+.2f}" for value in at) + " |")
 
-    # Core current ratio against the kit's law
-    lines += ["", "## Sense current ratio against the readout law", "",
-              f"The kit's nominal law gives I(100 C)/I(27 C) = {law.current(100) / law.current(TRIM_TEMP):.5f}.", "",
-              "| Corner | I(27 C) (uA) | I(100 C)/I(27 C) | Read-mode excess at 27 C | Ramp net beyond the cap_cmim | Noise, estimate |",
+    # Sense current ratio and the trim
+    lines += ["", "## Sense current and trim", "",
+              "| Corner | I(27 C) (uA) | I(100 C)/I(27 C) | Trim residue (counts) | Ramp net beyond the cap_cmim | Noise, estimate |",
               "|---|---|---|---|---|---|"]
     for corner, (channel, figures) in channels.items():
         lines.append(f"| {corner} | {channel.sense_at(TRIM_TEMP) * 1e6:.4f} | "
                      f"{channel.sense_at(100.0) / channel.sense_at(TRIM_TEMP):.5f} | "
-                     f"{figures['read_excess_trim_pct']:.3f} % | {figures['ramp_extra_ff']:.1f} fF | "
+                     f"{figures['trim_residue_counts']:+.3f} | {figures['ramp_extra_ff']:.1f} fF | "
                      f"{figures['comparator_noise_mv_estimate']:.2f} mV rms, {figures['jitter_lsb_estimate']:.2f} LSB rms |")
 
     # Trim over the capacitor's range
     lines += ["", "## Trim over the ramp capacitance", "",
               "The ramp net is scaled from 2.7 to 3.3 pF at tt. Worst error after the trim, in kelvin.", "",
-              "| C_ramp (pF) | Transition search | Quantized code_f |", "|---|---|---|"]
+              "| C_ramp (pF) | Worst error | Trim value |", "|---|---|---|"]
     channel = channels["tt"][0]
     for cap in (2.7e-12, 2.85e-12, 3.0e-12, 3.15e-12, 3.3e-12):
         scaled = Channel(**{**vars(channel), "cap_node": channel.cap_node * cap / channel.cap_lone,
                             "cap_lone": cap})
-        lines.append(f"| {cap * 1e12:.2f} | {worst(temperature_errors(scaled, law)):+.2f} | "
-                     f"{worst(temperature_errors(scaled, law, search=False)):+.2f} |")
-    found = transition_capacitance(channel)
-    lines += ["", f"At tt the transition search finds {found * 1e12:.4f} pF for a ramp net of "
-              f"{np.mean(channel.cap_node) * 1e12:.4f} pF.", ""]
+        trim = trim_code(scaled, scaled.sense_at(TRIM_TEMP), np.random.default_rng(TRIM_SEED))[0]
+        lines.append(f"| {cap * 1e12:.2f} | {worst(temperature_errors(scaled, law, trim)):+.2f} | {trim:.3f} |")
+    lines.append("")
     (DOC / "model_records.md").write_text("\n".join(lines))
     print(f"records: wrote {DOC / 'model_records.md'} and three pictures in {PICTURES}")
 

@@ -8,12 +8,12 @@ module pvtmon_cosim #(
     parameter int SETTLE_CYCLES = 400
 ) (
     input  logic [9:0]  din,
-    output logic [19:0] dout
+    output logic [21:0] dout
 );
 
     logic       clk, rst_n, start, cmp;
     logic [1:0] mode, read_sel, code_sel;
-    logic       sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read;
+    logic       sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read, chop0, chop1;
     logic [7:0] code_n, code_p, code_t, code_f, code;
     logic       valid, busy;
     logic [2:0] ovf;
@@ -32,7 +32,7 @@ module pvtmon_cosim #(
         endcase
     end
 
-    assign dout = {sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read,
+    assign dout = {sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read, chop0, chop1,
                    valid, busy, ovf, code};
 
 endmodule

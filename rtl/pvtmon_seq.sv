@@ -5,7 +5,9 @@ module pvtmon_seq #(
     parameter int AZ_GAP_CYCLES  = 4,
     parameter int HOLDOFF_CYCLES = 1000,
     // Synchronizer latency plus the comparator's mean delay, removed from every count
-    parameter int OFFSET_CYCLES  = 2
+    parameter int OFFSET_CYCLES  = 2,
+    // Clock cycles in each of the four chop states
+    parameter int CHOP_CYCLES    = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -21,6 +23,8 @@ module pvtmon_seq #(
     output logic       az,
     output logic       tb_force,
     output logic       tb_read,
+    output logic       chop0,
+    output logic       chop1,
 
     output logic [7:0] code_n,
     output logic [7:0] code_p,
@@ -62,8 +66,11 @@ module pvtmon_seq #(
     logic        cmp_meta;
     logic        cmp_sync;
     logic [1:0]  frame_mode;
+    logic [1:0]  frame_sel;
     logic [15:0] held_code;
     logic [1:0]  held_ovf;
+    logic [$clog2(4*CHOP_CYCLES)-1:0] chop_count;
+    logic        chop_last;
 
     // Synchronize comparator
     always_ff @(posedge clk or negedge rst_n) begin
@@ -75,6 +82,23 @@ module pvtmon_seq #(
             cmp_sync <= cmp_meta;
         end
     end
+
+    // Step the chop state on falling edges
+    // The state runs 00, 01, 11, 10 and never stops outside reset, so the PTAT loop sees the
+    // same modulation in every mode.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            chop_count <= '0;
+        else if (chop_last)
+            chop_count <= '0;
+        else
+            chop_count <= chop_count + 1'b1;
+    end
+
+    assign chop_last = chop_count == ($bits(chop_count))'(4 * CHOP_CYCLES - 1);
+    assign chop0 = chop_count >= ($bits(chop_count))'(CHOP_CYCLES)
+                && chop_count < ($bits(chop_count))'(3 * CHOP_CYCLES);
+    assign chop1 = chop_count >= ($bits(chop_count))'(2 * CHOP_CYCLES);
 
     // Release ramp on falling edge
     always_ff @(negedge clk or negedge rst_n) begin
@@ -105,6 +129,7 @@ module pvtmon_seq #(
             count       <= 10'd0;
             release_req <= 1'b0;
             frame_mode  <= MODE_NORMAL;
+            frame_sel   <= CH_F;
             held_code   <= 16'd0;
             held_ovf    <= 2'b00;
             code_n      <= 8'd0;
@@ -113,9 +138,9 @@ module pvtmon_seq #(
             code_f      <= 8'd0;
             valid       <= 1'b0;
             ovf         <= 3'b000;
-        end else if (busy && mode != frame_mode) begin
-            // Abort the frame on any change of mode, so that valid stays low and the
-            // codes keep the last complete frame
+        end else if (busy && (mode != frame_mode || (frame_mode == MODE_FORCE && read_sel != frame_sel))) begin
+            // Abort the frame on any change of mode, or of the channel added in force mode, so
+            // that valid stays low and the codes keep the last complete frame
             state       <= IDLE;
             channel     <= CH_T;
             release_req <= 1'b0;
@@ -131,9 +156,11 @@ module pvtmon_seq #(
                         timer       <= 11'd0;
                         valid       <= 1'b0;
                     end else if (start && mode == MODE_FORCE) begin
+                        // read_sel 0 to 2 adds that channel's sense current to the forced one
                         state       <= SETTLE;
                         channel     <= CH_F;
                         frame_mode  <= MODE_FORCE;
+                        frame_sel   <= read_sel;
                         timer       <= 11'd0;
                     end
                 end
@@ -146,9 +173,12 @@ module pvtmon_seq #(
                     end
                 end
 
+                // Release on the falling edge that starts a chop period, so that each ramp
+                // integrates whole chop periods from its start
                 AZ_GAP: begin
-                    timer <= timer + 11'd1;
-                    if (timer == 11'(AZ_GAP_CYCLES - 1)) begin
+                    if (timer != 11'(AZ_GAP_CYCLES - 1))
+                        timer <= timer + 11'd1;
+                    else if (chop_last) begin
                         state       <= RELEASE;
                         release_req <= 1'b1;
                     end
@@ -223,6 +253,9 @@ module pvtmon_seq #(
         case (mode)
             MODE_FORCE: begin
                 tb_force = 1'b1;
+                sel_n    = read_sel == CH_N;
+                sel_p    = read_sel == CH_P;
+                sel_t    = read_sel == CH_T;
             end
 
             // Pin supplies the sense current while the mirror is off

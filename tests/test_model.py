@@ -10,14 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "model"))
 
-from pvtmon_model import (F_CLK, READ_EXCESS, VREF, Channel, KitLaw, LinearLaw, kit_law,  # noqa: E402
-                          offset_cycles, readout, temperature_errors, transition_capacitance, worst)
+from pvtmon_model import (LAW_DEGREE, VREF, Channel, KitLaw, LinearLaw, PolynomialLaw, fitted_law,  # noqa: E402
+                          kit_law, offset_cycles, temperature_errors, trim_code, unquantized_code, worst)
+from fit_law import fit  # noqa: E402
 from spice import BlockRunError, check_log, read_echo, read_table  # noqa: E402
 
 LAW = KitLaw(tc1=170e-6, tc2=0.4e-6, tnf=1.5e-4)
 
 
-def ideal_channel(cap=3e-12, delay=10e-9, current_27=1.0e-6, law=LAW, read_excess=READ_EXCESS, offset=2):
+def ideal_channel(cap=3e-12, delay=10e-9, current_27=1.0e-6, law=LAW, offset=2, noise_mv=0.5):
     """A channel whose current follows the law exactly, with a perfect copy and a flat capacitance.
     The comparator's delay of one cycle is what the sequencer's fixed count assumes besides the
     synchronizer, so the codes follow the ideal law."""
@@ -25,11 +26,10 @@ def ideal_channel(cap=3e-12, delay=10e-9, current_27=1.0e-6, law=LAW, read_exces
     sense = current_27 * law.current(temps) / law.current(27.0)
     levels = np.linspace(0, VREF, 7)
     return Channel(temps=temps, sense=sense, ramp_start=np.zeros_like(temps),
-                   read_temps=temps, read=sense * (1 + read_excess),
                    copy_temps=temps, copy_levels=levels, copy_ratio=np.ones((len(temps), len(levels))),
                    cap_levels=np.array([0.1, 0.3, 0.5]), cap_node=np.full(3, cap), cap_lone=cap,
                    delay_temps=np.array([-20.0, 27.0, 100.0]), delay_slopes=np.array([0.2, 0.45, 0.95]),
-                   delay=np.full((3, 3), delay), noise_mv=0.5, offset=offset)
+                   delay=np.full((3, 3), delay), noise_mv=noise_mv, offset=offset)
 
 
 # Conversion law
@@ -63,25 +63,53 @@ def test_delay_interpolates_in_temperature_and_slope():
 
 
 # Readout and trim
-def test_readout_inverts_the_law():
-    scale = 150 * LAW.current(27.0)
+def test_kit_law_inverts_its_ratio():
     for temp in (-20.0, 27.0, 100.0):
-        code = scale / LAW.current(temp)
-        assert readout([code], scale, LAW)[0] == pytest.approx(temp, abs=0.02)
+        ratio = LAW.current(27.0) / LAW.current(temp)
+        assert LAW.temperature([ratio])[0] == pytest.approx(temp, abs=0.02)
 
 
-def test_trim_finds_the_capacitance():
-    for cap in (2.7e-12, 3.3e-12):
-        found = transition_capacitance(ideal_channel(cap=cap))
-        assert found == pytest.approx(cap, rel=6e-4)
+def test_unquantized_code_steps_where_the_code_does():
+    channel = ideal_channel()
+    # 1 uA gives 181 cycles and code 180; the code steps down where the unquantized code is 179.5
+    assert unquantized_code(channel, 1e-6, 27.0)[0] == pytest.approx(180.0, abs=1e-6)
+    current = 1e-6 * 180.0 / 179.5
+    assert channel.code(current * 0.9999, 27.0) == 180
+    assert channel.code(current * 1.0001, 27.0) == 179
+
+
+@pytest.mark.parametrize("noise_mv", [0.0, 0.5, 2.0])
+def test_trim_finds_the_unquantized_code(noise_mv):
+    channel = ideal_channel(noise_mv=noise_mv)
+    for current in (0.97e-6, 1.0e-6, 1.013e-6):
+        exact = unquantized_code(channel, current, 27.0)[0]
+        found, transitions = trim_code(channel, current, np.random.default_rng(1))
+        assert found == pytest.approx(exact, abs=0.03)
+        assert 0 < transitions[0][0] < transitions[1][0]
+        assert transitions[0][1] == transitions[1][1] + 1
+
+
+def test_trim_follows_the_current_and_capacitance():
+    base, _ = trim_code(ideal_channel(), 1e-6, np.random.default_rng(1))
+    double_current, _ = trim_code(ideal_channel(current_27=2e-6), 2e-6, np.random.default_rng(1))
+    double_cap, _ = trim_code(ideal_channel(cap=6e-12, current_27=2e-6), 2e-6, np.random.default_rng(1))
+    # The one-cycle delay, the synchronizer's cycle and the fixed count of two cancel
+    assert base == pytest.approx(180.0, abs=0.03)
+    assert double_current == pytest.approx(base / 2, abs=0.03)
+    assert double_cap == pytest.approx(base, abs=0.03)
+
+
+def test_trim_without_a_transition_fails():
+    with pytest.raises(ValueError):
+        trim_code(ideal_channel(), 1e-6, np.random.default_rng(1), step=1e-15)
 
 
 def test_ideal_channel_reads_within_half_a_count():
     channel = ideal_channel()
     errors = temperature_errors(channel, LAW)
-    # Half a count at the smallest code, plus the 0.05 % step of the search, in kelvin
+    # Half a count at the smallest code, in kelvin, with the one-cycle delay's share
     smallest = channel.code(channel.sense_at(100.0), 100.0)
-    bound = (0.5 / smallest + 5e-4) * (100 + 273.15) * 1.05
+    bound = (0.5 / smallest) * (100 + 273.15) * 1.1
     assert abs(worst(errors)) < bound
     assert abs(worst(errors)) > 0.3
 
@@ -92,17 +120,32 @@ def test_linear_law_reads_low_when_hot():
     assert np.mean(errors[-400:]) < -0.5
 
 
-def test_read_excess_correction_has_the_right_sign():
-    channel = ideal_channel(read_excess=READ_EXCESS)
-    fixed = temperature_errors(channel, LAW)
-    raw = temperature_errors(channel, LAW, read_fix=False)
-    assert np.mean(raw[-400:]) < np.mean(fixed[-400:]) - 0.3
+def test_trim_error_moves_the_reading_with_its_sign():
+    channel = ideal_channel()
+    exact = unquantized_code(channel, channel.sense_at(27.0), 27.0)[0]
+    high = temperature_errors(channel, LAW, trim=exact * 1.01)
+    low = temperature_errors(channel, LAW, trim=exact * 0.99)
+    # A trim value read 1 % high makes every code look 1 % low, so the die reads hot
+    assert np.mean(high) > 2.0 and np.mean(low) < -2.0
 
 
-def test_doubled_capacitance_is_not_a_trim_error():
-    single = worst(temperature_errors(ideal_channel(cap=1.5e-12, current_27=0.5e-6), LAW))
-    double = worst(temperature_errors(ideal_channel(cap=3e-12, current_27=1e-6), LAW))
-    assert abs(single) < 3 and abs(double) < 3
+def test_fitted_law_reads_back_its_channel():
+    channel = ideal_channel(delay=0.0)
+    coefficients, ratio, residue = fit(channel)
+    assert len(coefficients) == LAW_DEGREE + 1
+    assert np.abs(residue).max() < 0.05
+    law = PolynomialLaw(tuple(coefficients))
+    assert law.temperature([1.0])[0] == pytest.approx(27.0, abs=0.05)
+    assert law.temperature([ratio[0]])[0] == pytest.approx(-20.0, abs=0.05)
+
+
+@pytest.mark.parametrize("text", [None, "{}", '{"coefficients": [1.0, 2.0]}'])
+def test_fitted_law_rejects_a_missing_or_short_file(tmp_path, text):
+    path = tmp_path / "law.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError):
+        fitted_law(path)
 
 
 def test_worst_keeps_the_sign_in_both_orders():

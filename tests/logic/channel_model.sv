@@ -39,11 +39,10 @@ module channel_model #(
         if (tb_read)
             return 0.0;
 
-        // Pin holds isense at VDD in mode 2, so the mirror is off
-        if (tb_force)
-            return (sel_n || sel_p || sel_t) ? 0.0 : i_force;
-
-        return (sel_n ? i_n : 0.0) + (sel_p ? i_p : 0.0) + (sel_t ? i_t : 0.0);
+        // Add the tester's current in force mode. In mode 2 the ramp stays held, so the
+        // pin at VDD needs no case of its own.
+        return (tb_force ? i_force : 0.0)
+               + (sel_n ? i_n : 0.0) + (sel_p ? i_p : 0.0) + (sel_t ? i_t : 0.0);
     endfunction
 
     // Integrate up to now with the old current and reset state, then take the new ones

@@ -11,7 +11,7 @@ module reset_tb;
     logic [1:0] read_sel = 2'd0;
     logic       cmp = 1'b0;
 
-    logic       sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read;
+    logic       sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read, chop0, chop1;
     logic [7:0] code_n, code_p, code_t, code_f;
     logic       valid, busy;
     logic [2:0] ovf;
@@ -23,8 +23,8 @@ module reset_tb;
 
     // Check every output for X or Z
     task automatic check(input string when);
-        logic [52:0] outputs;
-        outputs = {sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read,
+        logic [54:0] outputs;
+        outputs = {sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read, chop0, chop1,
                    code_n, code_p, code_t, code_f, valid, busy, ovf};
         checks++;
         if ($isunknown(outputs)) begin

@@ -21,11 +21,11 @@ module seq_tb;
     logic [1:0] read_sel = 2'd0;
     logic       cmp;
 
-    logic       sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read;
+    logic       sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read, chop0, chop1;
     logic [7:0] code_n, code_p, code_t, code_f;
     logic       valid, busy;
     logic [2:0] ovf;
-    logic [43:0] outputs;
+    logic [45:0] outputs;
 
     real i_n = 1.0e-6;
     real i_p = 1.0e-6;
@@ -44,6 +44,16 @@ module seq_tb;
     int count_low [4];
     int count_high [4];
 
+    // Chop state of the bench's own counter, and its value at the last rising edge
+    int chop_state = 0;
+    int chop_at_edge = 0;
+    int chop_errors = 0;
+    int release_errors = 0;
+    logic ramp_was = 1'b1;
+
+    // Channel added to the forced current (3 for none)
+    int force_sel = 3;
+
     // Codes of the last complete frame
     logic [7:0] last_n = 8'd0, last_p = 8'd0, last_t = 8'd0, last_f = 8'd0;
     logic [2:0] last_ovf = 3'b000;
@@ -52,7 +62,7 @@ module seq_tb;
     pvtmon_seq dut (.*);
 
     // Gather the outputs into one vector, since $isunknown misreads a concatenation in Icarus
-    assign outputs = {sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read,
+    assign outputs = {sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read, chop0, chop1,
                       code_n, code_p, code_t, code_f, valid, busy, ovf};
 
     channel_model #(.VREF(VREF)) model (.*);
@@ -62,6 +72,48 @@ module seq_tb;
         wait (clock_on);
         forever #(PERIOD / 2) clk = !clk;
     end
+
+    // Step the chop model on falling edges, held at state 00 in reset
+    always @(negedge clk or negedge rst_n)
+        if (rst_n !== 1'b1)
+            chop_state <= 0;
+        else
+            chop_state <= (chop_state + 1) % chop_period();
+
+    // Check the chop lines against the Gray sequence 00, 01, 11, 10 at every rising edge
+    always @(posedge clk) begin
+        chop_at_edge <= chop_state;
+        if (rst_n === 1'b1 && {chop1, chop0} !== gray(chop_state / dut.CHOP_CYCLES)) begin
+            chop_errors++;
+            if (chop_errors <= 5)
+                $display("seq_tb: chop lines %b%b at chop count %0d", chop1, chop0, chop_state);
+        end
+    end
+
+    // Check that every ramp starts with a chop period
+    // Sample after each falling edge, since the zero-width pulses of the control logic's
+    // blocking assignments would trigger an edge-sensitive check.
+    always @(negedge clk) #1 begin
+        if (rst_n === 1'b1 && ramp_was === 1'b1 && ramp_rst === 1'b0 && busy === 1'b1
+                && (mode == 2'd0 || mode == 2'd1) && chop_state != 0) begin
+            release_errors++;
+            $display("seq_tb: ramp released at chop count %0d", chop_state);
+        end
+        ramp_was = ramp_rst;
+    end
+
+    function automatic int chop_period();
+        return 4 * dut.CHOP_CYCLES;
+    endfunction
+
+    function automatic logic [1:0] gray(input int step);
+        case (step)
+            0: return 2'b00;
+            1: return 2'b01;
+            2: return 2'b11;
+            default: return 2'b10;
+        endcase
+    endfunction
 
     // Count cycles with an unknown output outside reset
     always @(negedge clk)
@@ -136,14 +188,36 @@ module seq_tb;
         return count >= 255 + dut.OFFSET_CYCLES;
     endfunction
 
-    // Count the cycles of one conversion: settle, gap, the release, stop and store edges, and the count
-    function automatic int conversion_cycles(input int count);
-        return dut.SETTLE_CYCLES + dut.AZ_GAP_CYCLES + 3 + count;
+    // Count the cycles that the gap waits for a chop period to start, given the chop count at
+    // the conversion's start edge. The release edge must see the period's last count.
+    function automatic int chop_wait(input int chop_start);
+        int period;
+        period = chop_period();
+        return ((period - 1 - chop_start - dut.SETTLE_CYCLES - dut.AZ_GAP_CYCLES) % period + period) % period;
     endfunction
 
-    // Count the cycles from the start of a conversion to its first counting edge
-    function automatic int ramp_cycles();
-        return dut.SETTLE_CYCLES + dut.AZ_GAP_CYCLES + 1;
+    // Count the cycles of one conversion: settle, gap, chop wait, the release, stop and store
+    // edges, and the count
+    function automatic int conversion_cycles(input int count, input int chop_start);
+        return dut.SETTLE_CYCLES + dut.AZ_GAP_CYCLES + chop_wait(chop_start) + 3 + count;
+    endfunction
+
+    // Chop count at the start edge of the next conversion
+    function automatic int next_chop(input int count, input int chop_start);
+        return (chop_start + conversion_cycles(count, chop_start)) % chop_period();
+    endfunction
+
+    // Sum the cycles of the first conversions of a frame, from the low or the high counts
+    function automatic int frame_cycles(input int conversions, input int chop_start, input bit high);
+        int cycles, chop, count;
+        cycles = 0;
+        chop = chop_start;
+        for (int slot = 0; slot < conversions; slot++) begin
+            count = high ? count_high[slot] : count_low[slot];
+            cycles += conversion_cycles(count, chop);
+            chop = next_chop(count, chop);
+        end
+        return cycles;
     endfunction
 
     // Set the model and the expected counts of a case
@@ -235,26 +309,25 @@ module seq_tb;
     // Follow a frame from the falling edge after its start edge to its end, then check it.
     // Pulse start at the listed cycles to show that it is ignored while busy.
     task automatic follow_frame(input bit force_mode, input bit start_while_busy = 1'b0);
-        int  cycles, low_cycles, high_cycles;
+        int  cycles, low_cycles, high_cycles, chop_start;
         bit  bad_valid, bad_codes, bad_controls;
+        logic [4:0] force_controls;
 
         start = 1'b0;
         check("busy after the start edge", busy, 1);
         if (!force_mode)
             check("valid after the start edge", valid, 0);
 
-        // Sum the frame length from the expected counts
+        // Sum the frame length from the expected counts and the chop count at the start edge
+        chop_start = chop_at_edge;
         if (force_mode) begin
-            low_cycles = conversion_cycles(count_low[3]);
-            high_cycles = conversion_cycles(count_high[3]);
+            low_cycles = conversion_cycles(count_low[3], chop_start);
+            high_cycles = conversion_cycles(count_high[3], chop_start);
         end else begin
-            low_cycles = 0;
-            high_cycles = 0;
-            for (int slot = 0; slot < 3; slot++) begin
-                low_cycles += conversion_cycles(count_low[slot]);
-                high_cycles += conversion_cycles(count_high[slot]);
-            end
+            low_cycles = frame_cycles(3, chop_start, 1'b0);
+            high_cycles = frame_cycles(3, chop_start, 1'b1);
         end
+        force_controls = {force_sel == 0, force_sel == 1, force_sel == 2, 2'b10};
 
         // Watch the frame
         cycles = 0;
@@ -268,7 +341,7 @@ module seq_tb;
                 bad_valid = 1'b1;
             if ({code_n, code_p, code_t, code_f, ovf} !== {last_n, last_p, last_t, last_f, last_ovf})
                 bad_codes = 1'b1;
-            if (force_mode ? ({sel_n, sel_p, sel_t, tb_force, tb_read} !== 5'b00010)
+            if (force_mode ? ({sel_n, sel_p, sel_t, tb_force, tb_read} !== force_controls)
                       : ((sel_n + sel_p + sel_t) != 1 || {tb_force, tb_read} !== 2'b00))
                 bad_controls = 1'b1;
             if (start_while_busy && (cycles == 100 || cycles == 450 || cycles == 1000 || cycles == low_cycles - 5))
@@ -285,7 +358,7 @@ module seq_tb;
         if (bad_controls)
             fail("channel controls wrong during the frame");
         if (cycles < low_cycles || cycles > high_cycles)
-            fail($sformatf("frame took %0d cycles, expected %0d", cycles, low_cycles));
+            fail($sformatf("frame took %0d cycles, expected %0d to %0d", cycles, low_cycles, high_cycles));
 
         // Check the codes of the frame
         if (force_mode) begin
@@ -330,12 +403,25 @@ module seq_tb;
         normal_frame(start_while_busy);
     endtask
 
-    // Run a force-mode frame, with mode 1 set 20 cycles before start
-    task automatic force_frame();
-        @(negedge clk) mode = 2'd1;
+    // Run a force-mode frame, with mode 1 and the added channel set 20 cycles before start
+    task automatic force_frame(input int added = 3);
+        real amps;
+        force_sel = added;
+        case (added)
+            0: amps = i_n;
+            1: amps = i_p;
+            2: amps = i_t;
+            default: amps = 0.0;
+        endcase
+        expect_count(3, i_force + amps);
+        @(negedge clk);
+        mode = 2'd1;
+        read_sel = 2'(added);
         repeat (20) @(negedge clk);
         pulse_start();
         follow_frame(1'b1);
+        read_sel = 2'd0;
+        force_sel = 3;
     endtask
 
     // Return to mode 0 with start held high, refused for the hold-off and then accepted.
@@ -376,21 +462,26 @@ module seq_tb;
         follow_frame(1'b0);
     endtask
 
-    // Change the mode at a given cycle of a frame and check the abort.
-    // Returns the rising edges that have seen the new mode by the end.
-    task automatic abort_frame(input bit force_mode, input int at_cycle, input logic [1:0] new_mode,
-                               output int seen);
+    // Change the mode, or in force mode the added channel, at a cycle of a frame and check the
+    // abort. The cycle counts from the end of the first conversions, or from the start when
+    // none is named. Returns the rising edges that have seen the new mode by the end.
+    task automatic abort_frame(input bit force_mode, input int conversions, input int at_cycle,
+                               input logic [1:0] new_mode, output int seen,
+                               input int new_sel = 0);
+        int wait_cycles;
         if (force_mode) begin
             @(negedge clk) mode = 2'd1;
             repeat (20) @(negedge clk);
         end
         pulse_start();
         check("busy after the start edge", busy, 1);
-        repeat (at_cycle) @(negedge clk);
+        wait_cycles = frame_cycles(conversions, chop_at_edge, 1'b0) + at_cycle;
+        repeat (wait_cycles) @(negedge clk);
         check("busy before the mode change", busy, 1);
 
         // Change the mode just after a falling edge, so that the next rising edge sees it
         mode = new_mode;
+        read_sel = 2'(new_sel);
         @(negedge clk);
         check("busy after the mode change", busy, 0);
         check("valid after the mode change", valid, force_mode ? last_valid : 0);
@@ -404,6 +495,7 @@ module seq_tb;
         check_kept("after the abort");
         last_valid = valid;
         seen = ABORT_WAIT + 1;
+        read_sel = 2'd0;
     endtask
 
     // Assert reset between clock edges and check the outputs at once
@@ -470,6 +562,18 @@ module seq_tb;
         set_channel(2.7e-12, 2.03e-6, 1.4e-6, 1.07e-6, 1.0e-6, 13.0);
         force_frame();
 
+        // Add each channel's sense current to the forced one, as the trim does
+        for (int added = 0; added < 3; added++) begin
+            begin_case($sformatf("force_with_channel_%0d", added));
+            set_channel(3.1e-12, 1.45e-6, 1.2e-6, 1.07e-6, 0.021e-6, 8.0);
+            force_frame(added);
+        end
+
+        begin_case("force_overflow");
+        set_channel(3.3e-12, 2.03e-6, 1.4e-6, 1.07e-6, 0.65e-6, 7.0);
+        force_frame();
+        check("code_f at overflow", code_f, 255);
+
         begin_case("holdoff_after_force");
         set_channel(3.0e-12, 2.03e-6, 1.4e-6, 1.07e-6, 1.0e-6, 7.0);
         return_to_normal();
@@ -505,25 +609,29 @@ module seq_tb;
         // Change the mode in the middle of a frame, which aborts it
         begin_case("mode_1_in_p_ramp");
         set_channel(3.0e-12, 2.03e-6, 1.4e-6, 1.07e-6, 1.0e-6, 7.0);
-        abort_frame(1'b0, conversion_cycles(count_low[0]) + ramp_cycles() + 20, 2'd1, seen);
+        abort_frame(1'b0, 1, dut.SETTLE_CYCLES + dut.AZ_GAP_CYCLES + 4 * dut.CHOP_CYCLES + 20, 2'd1, seen);
         return_to_normal();
 
         begin_case("mode_2_in_n_settle");
-        abort_frame(1'b0, 200, 2'd2, seen);
+        abort_frame(1'b0, 0, 200, 2'd2, seen);
         return_to_normal();
 
         begin_case("mode_3_in_t_count");
-        abort_frame(1'b0, conversion_cycles(count_low[0]) + conversion_cycles(count_low[1]) + ramp_cycles() + 30, 2'd3, seen);
+        abort_frame(1'b0, 2, dut.SETTLE_CYCLES + dut.AZ_GAP_CYCLES + 4 * dut.CHOP_CYCLES + 30, 2'd3, seen);
         return_to_normal();
 
         begin_case("mode_1_in_last_cycle");
-        abort_frame(1'b0, conversion_cycles(count_low[0]) + conversion_cycles(count_low[1])
-                          + conversion_cycles(count_low[2]) - 1, 2'd1, seen);
+        abort_frame(1'b0, 3, -1, 2'd1, seen);
         return_to_normal();
 
         begin_case("mode_0_in_force_ramp");
-        abort_frame(1'b1, ramp_cycles() + 50, 2'd0, seen);
+        abort_frame(1'b1, 0, dut.SETTLE_CYCLES + dut.AZ_GAP_CYCLES + 4 * dut.CHOP_CYCLES + 50, 2'd0, seen);
         return_to_normal(seen);
+
+        // Change the added channel in the middle of a force-mode ramp, which aborts it too
+        begin_case("force_channel_change_in_ramp");
+        abort_frame(1'b1, 0, dut.SETTLE_CYCLES + dut.AZ_GAP_CYCLES + 4 * dut.CHOP_CYCLES + 50, 2'd1, seen, 2);
+        return_to_normal();
 
         // Reset in the middle of a ramp after a force frame, then start a frame at once
         begin_case("force_before_reset");
@@ -533,13 +641,19 @@ module seq_tb;
         begin_case("reset_in_ramp");
         set_channel(2.9e-12, 1.1e-6, 0.95e-6, 1.53e-6, 1.0e-6, 9.0);
         pulse_start();
-        repeat (conversion_cycles(count_low[0]) + ramp_cycles() + 60) @(negedge clk);
+        repeat (frame_cycles(1, chop_at_edge, 1'b0) + dut.SETTLE_CYCLES + dut.AZ_GAP_CYCLES
+                + 4 * dut.CHOP_CYCLES + 60) @(negedge clk);
         check("ramp_rst before reset", ramp_rst, 0);
         reset_pulse(1'b1);
         @(negedge clk);
         follow_frame(1'b0);
 
         end_case();
+        case_name = "chop";
+        if (chop_errors != 0)
+            fail($sformatf("chop lines off the Gray sequence at %0d rising edges", chop_errors));
+        if (release_errors != 0)
+            fail($sformatf("%0d ramps released away from a chop period start", release_errors));
         $display("seq_tb: %0d cases done", cases);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", reset_unknowns);
