@@ -20,7 +20,7 @@ Ccmp cmp 0 5f
 
 * Copy R1 for the expected current
 * Its w and l must stay equal to those of XR1 in the core.
-Xr1copy r1a 0 0 rppd w=0.5u l=100u b=0
+Xr1copy r1a 0 0 rppd w=0.5u l=98u b=0
 Ir1copy 0 r1a 1u
 
 * Read the die temperature in kelvin

@@ -4,44 +4,169 @@
 * The regulating amplifier's output (vgc) and the sink cascode gate (vgcs) are separate
 * ports, so that the stability bench can break that loop in place.  The channel joins them.
 
-* Force equal branch currents
-XMPA sa vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* 1.08 uA at tt, long L for matching
-XMPAC va vcp sa vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* cascode, sets equal source VDS
-XMPB sb vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* Make the chop phases
+* Each line gets two inverters, and the switch pairs take their gates from the first and
+* second output, so one switch of a pair opens as its partner closes, one inverter delay apart.
+XMPC0B c0b chop0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+XMNC0B c0b chop0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMPC0T c0t c0b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+XMNC0T c0t c0b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMPC1B c1b chop1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+XMNC1B c1b chop1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMPC1T c1t c1b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+XMNC1T c1t c1b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+
+* Source the core branches
+* Four equal sources rotate through the Q1 branch (sa), the R1 branch (sb), the temperature
+* copy (sf) and the start-up sense (xs).  In chop state (chop1, chop0) source k serves role
+* k xor (2 chop1 + chop0), so over one chop period each source spends one state in every
+* role, and their threshold mismatch, which in weak inversion adds a constant to dVBE,
+* cancels in the mean current.
+XMPA da vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* 1.1 uA at tt, long L for matching
+XMPB db vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * matches XMPA
+XMPF df vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* matches XMPA
+XMPS ds vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* matches XMPA, fourth unit of the rotation
+
+* Swap the source pairs on chop0
+* The switches sit at the source drains, about 0.25 V below VDD, where a PMOS with its gate
+* at ground is well on.  0.5 by 0.13 um drops under 10 mV at 1 uA and holds about 0.5 fC of
+* channel charge, and a pair that opens as its partner closes on the same node returns most
+* of it.
+XMSW01 ma c0t da vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW02 mb c0t db vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW03 mb c0b da vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW04 ma c0b db vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW05 mf c0t df vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW06 mx c0t ds vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW07 mx c0b df vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW08 mf c0b ds vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* Swap the core pair with the copy pair on chop1
+XMSW11 sa c1t ma vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW12 sb c1t mb vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW13 sf c1t mf vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW14 xs c1t mx vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW15 sf c1b ma vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW16 xs c1b mb vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW17 sa c1b mf vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW18 sb c1b mx vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+
+* Cascode each role
+XMPAC va vcp sa vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* sets equal source VDS in every role
 XMPBC vb vcp sb vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * matches XMPAC
+XMPFC nf vcp sf vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* matches XMPAC
+XMPSC x vcp xs vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* matches XMPAC, so a source keeps its drain level as it changes role
+
+* Set dVBE with 8 and 64 unit transistors
+* The kit draws the area mismatch once per instance, so the ratio needs separate units.
+* Placement is common centroid: the eight Q1 units are spread symmetrically through a 9 by 8
+* array of the 72 units, with dummies on the border.
 * Self-heating is switched off.  At 1 uA it warms the device by under 10 mK, and with
 * it on the operating point does not converge at tt or ff_hot.
-XQ1 va va vss vss npn13G2 Nx=1 selft=0
-XR1 vb vq vss rppd w=0.5u l=100u b=0
-* 51 kOhm, 1.08 uA at tt, 0.83 uA at ss_cold, 1.49 uA at ff_hot
-XQ2a vq vq vss vss npn13G2 Nx=1 selft=0
-XQ2b vq vq vss vss npn13G2 Nx=1 selft=0
-XQ2c vq vq vss vss npn13G2 Nx=1 selft=0
-XQ2d vq vq vss vss npn13G2 Nx=1 selft=0
-XQ2e vq vq vss vss npn13G2 Nx=1 selft=0
-XQ2f vq vq vss vss npn13G2 Nx=1 selft=0
-XQ2g vq vq vss vss npn13G2 Nx=1 selft=0
-XQ2h vq vq vss vss npn13G2 Nx=1 selft=0
+XQ1_1 va va vss vss npn13G2 Nx=1 selft=0
+XQ1_2 va va vss vss npn13G2 Nx=1 selft=0
+XQ1_3 va va vss vss npn13G2 Nx=1 selft=0
+XQ1_4 va va vss vss npn13G2 Nx=1 selft=0
+XQ1_5 va va vss vss npn13G2 Nx=1 selft=0
+XQ1_6 va va vss vss npn13G2 Nx=1 selft=0
+XQ1_7 va va vss vss npn13G2 Nx=1 selft=0
+XQ1_8 va va vss vss npn13G2 Nx=1 selft=0
+XQ2_1 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_2 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_3 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_4 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_5 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_6 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_7 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_8 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_9 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_10 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_11 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_12 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_13 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_14 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_15 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_16 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_17 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_18 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_19 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_20 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_21 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_22 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_23 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_24 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_25 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_26 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_27 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_28 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_29 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_30 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_31 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_32 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_33 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_34 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_35 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_36 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_37 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_38 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_39 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_40 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_41 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_42 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_43 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_44 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_45 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_46 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_47 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_48 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_49 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_50 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_51 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_52 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_53 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_54 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_55 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_56 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_57 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_58 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_59 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_60 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_61 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_62 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_63 vq vq vss vss npn13G2 Nx=1 selft=0
+XQ2_64 vq vq vss vss npn13G2 Nx=1 selft=0
+XR1 vb vq vss rppd w=0.5u l=98u b=0
+* 50 kOhm, 1.10 uA at tt, 2 % above the former 1:8 core against the code at -20 C
 
-* Fold the core current to NMOS
-XMPF sf vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* core copy, 1:1
-XMPFC nf vcp sf vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* core cascode copy
+* Fold the temperature copy to NMOS
 XMNFC nf vcn nfs vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * weak inversion cascode
-XMNF nfs nf vss vss sg13_lv_nmos w=4u l=32u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* 128 um2, VDS set by vcn line. Its mismatch to XMNS moves with temperature as gm/I does
+XMNF ea nf vss vss sg13_lv_nmos w=4u l=32u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* 128 um2, VDS set by the vcn line
+XMNS eb nf vss vss sg13_lv_nmos w=4u l=32u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* matches XMNF
+
+* Swap the fold diode and sink on chop1
+* XMNF and XMNS take turns as the diode (drain on nfs) and the sink (drain on ts), so their
+* threshold mismatch cancels in the mean.  The switches are NMOS at about 0.3 V, minimum
+* length, and 0.5 um wide for a drop of a few mV.  Each of nfs and ts has one switch opening
+* as another closes, so their channel charges largely cancel on the node.
+XMSW21 nfs c1b ea vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW22 ts c1b eb vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW23 ts c1t ea vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW24 nfs c1t eb vss sg13_lv_nmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
 * Sink the temperature current
-XMNS ts nf vss vss sg13_lv_nmos w=4u l=32u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* matches XMNF
 XMNSC td vgcs ts vss sg13_lv_nmos w=4u l=4u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* holds XMNS drain off isense
+* holds the sink drain off isense
 XMNT1 isense sel_t td vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * switch, L for low leakage
 XMNT2 vdd selb td vss sg13_lv_nmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -127,17 +252,13 @@ XRN9 rn13 rn14 vss rppd w=0.5u l=100u b=0
 XRN10 rn14 vss vss rppd w=0.5u l=100u b=0
 
 * Start from zero current
-* x stays low until the core copy in XMPS outruns the keepers XMNK and XMNK2, whose gate is the
+* x stays low until the rotating core copy in XMPSC outruns the keepers XMNK and XMNK2, whose gate is the
 * PMOS cascode line.  That line sits near VDD while the core is off and falls as the core current
 * rises, so x rises and every start-up device below turns off.  XMNKS then drops XMNK2, which
 * leaves a third of the keeper strength and gives x hysteresis.  Without it the first undershoot
 * at 1.32 V and -20 C pulled x low again, and each re-entry kicked va and vb through the followers
-* and restarted the ringing.  In operation XMNK alone draws 0.03 to 0.15 uA through XMPS.  That
+* and restarted the ringing.  In operation XMNK alone draws 0.03 to 0.15 uA through XMPSC.  That
 * current never reaches the core.
-XMPS xs vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* core copy senses current
-XMPSC x vcp xs vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* counts only with the cascode line up
 XMNK x vcp vss vss sg13_lv_nmos w=0.15u l=32u ad=0.045p as=0.045p pd=0.9u ps=0.9u
 * operating keeper, a quarter of the former single keeper, holds x high through the ringing
 XMNK2 x vcp k2 vss sg13_lv_nmos w=0.15u l=16u ad=0.045p as=0.045p pd=0.9u ps=0.9u
@@ -257,5 +378,19 @@ CW41 rb vss 2f
 CW42 pr vss 2f
 CW43 pq vss 2f
 CW44 k2 vss 1f
+CW45 da vss 3f
+CW46 db vss 3f
+CW47 df vss 3f
+CW48 ds vss 3f
+CW49 ma vss 3f
+CW50 mb vss 3f
+CW51 mf vss 3f
+CW52 mx vss 3f
+CW53 ea vss 2f
+CW54 eb vss 2f
+CW55 c0b vss 3f
+CW56 c0t vss 5f
+CW57 c1b vss 5f
+CW58 c1t vss 5f
 
 .ends ptat_core
