@@ -302,8 +302,15 @@ XMPP pr xc vdd vdd sg13_lv_pmos w=0.15u l=4u ad=0.045p as=0.045p pd=0.6u ps=0.6u
 * feeds the pr diodes while x is low
 XMNPD pr pr pq vss sg13_lv_nmos w=0.3u l=1u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * VGS of the followers
-XQP pq pq vss vss npn13G2 Nx=1 selft=0
-* VBE of Q1
+* VBE of Q1, eight units like Q1 so that va arrives at its working level
+XQP_1 pq pq vss vss npn13G2 Nx=1 selft=0
+XQP_2 pq pq vss vss npn13G2 Nx=1 selft=0
+XQP_3 pq pq vss vss npn13G2 Nx=1 selft=0
+XQP_4 pq pq vss vss npn13G2 Nx=1 selft=0
+XQP_5 pq pq vss vss npn13G2 Nx=1 selft=0
+XQP_6 pq pq vss vss npn13G2 Nx=1 selft=0
+XQP_7 pq pq vss vss npn13G2 Nx=1 selft=0
+XQP_8 pq pq vss vss npn13G2 Nx=1 selft=0
 XMNPX pr xc vss vss sg13_lv_nmos w=0.3u l=0.5u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * holds the followers off once x rises
 XMFA vdd pr va vss sg13_lv_nmos w=3u l=1u ad=0.9p as=0.9p pd=6.6u ps=6.6u
