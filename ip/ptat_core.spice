@@ -18,7 +18,7 @@ XMNC1T c1t c1b vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=
 
 * Source the core branches
 * Four equal sources rotate through the Q1 branch (sa), the R1 branch (sb), the temperature
-* copy (sf) and the start-up sense (xs).  In chop state (chop1, chop0) source k serves role
+* copy (sf) and the ibo2 bias copy (so2).  In chop state (chop1, chop0) source k serves role
 * k xor (2 chop1 + chop0), so over one chop period each source spends one state in every
 * role, and their threshold mismatch, which in weak inversion adds a constant to dVBE,
 * cancels in the mean current.
@@ -28,8 +28,11 @@ XMPB db vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * matches XMPA
 XMPF df vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * matches XMPA
-XMPS ds vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+XMPO2 ds vg vdd vdd sg13_lv_pmos w=4u l=8u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * matches XMPA, fourth unit of the rotation
+* The fourth role must carry the full current at the level of the other source drains.  A
+* role that carries less, such as the start-up sense, leaves its source near VDD, and the
+* drain charge it brings into the R1 branch at the next swap shifted vb by 1.6 mV.
 
 * Swap the source pairs on chop0
 * The switches sit at the source drains, about 0.25 V below VDD, where a PMOS with its gate
@@ -49,9 +52,9 @@ XMSW08 mf c0b ds vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.
 XMSW11 sa c1t ma vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMSW12 sb c1t mb vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMSW13 sf c1t mf vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMSW14 xs c1t mx vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW14 so2 c1t mx vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMSW15 sf c1b ma vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-XMSW16 xs c1b mb vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
+XMSW16 so2 c1b mb vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMSW17 sa c1b mf vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 XMSW18 sb c1b mx vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
@@ -62,8 +65,6 @@ XMPBC vb vcp sb vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * matches XMPAC
 XMPFC nf vcp sf vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * matches XMPAC
-XMPSC x vcp xs vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* matches XMPAC, so a source keeps its drain level as it changes role
 
 * Set dVBE with 8 and 64 unit transistors
 * The kit draws the area mismatch once per instance, so the ratio needs separate units.
@@ -205,10 +206,8 @@ XMPO1 so1 vgf vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * ibo1, small gate keeps the vg pole high
 XMPO1C ibo1 vcp so1 vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
 * cascode for supply rejection
-XMPO2 so2 vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-* ibo2, small gate keeps the vg pole high
 XMPO2C ibo2 vcp so2 vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-* cascode for supply rejection
+* ibo2 from the rotating sources, matches XMPAC so a source keeps its drain level in every role
 XMPO3 so3 vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * ibc, small gate keeps the vg pole high
 XMPO3C ibc vcp so3 vdd sg13_lv_pmos w=4u l=1u ad=1.2p as=1.2p pd=8.6u ps=8.6u
@@ -252,13 +251,17 @@ XRN9 rn13 rn14 vss rppd w=0.5u l=100u b=0
 XRN10 rn14 vss vss rppd w=0.5u l=100u b=0
 
 * Start from zero current
-* x stays low until the rotating core copy in XMPSC outruns the keepers XMNK and XMNK2, whose gate is the
+* x stays low until the core copy in XMPS outruns the keepers XMNK and XMNK2, whose gate is the
 * PMOS cascode line.  That line sits near VDD while the core is off and falls as the core current
 * rises, so x rises and every start-up device below turns off.  XMNKS then drops XMNK2, which
 * leaves a third of the keeper strength and gives x hysteresis.  Without it the first undershoot
 * at 1.32 V and -20 C pulled x low again, and each re-entry kicked va and vb through the followers
-* and restarted the ringing.  In operation XMNK alone draws 0.03 to 0.15 uA through XMPSC.  That
+* and restarted the ringing.  In operation XMNK alone draws 0.03 to 0.15 uA through XMPS.  That
 * current never reaches the core.
+XMPS xs vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* core copy senses current
+XMPSC x vcp xs vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* counts only with the cascode line up
 XMNK x vcp vss vss sg13_lv_nmos w=0.15u l=32u ad=0.045p as=0.045p pd=0.9u ps=0.9u
 * operating keeper, a quarter of the former single keeper, holds x high through the ringing
 XMNK2 x vcp k2 vss sg13_lv_nmos w=0.15u l=16u ad=0.045p as=0.045p pd=0.9u ps=0.9u
