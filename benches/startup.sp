@@ -4,6 +4,7 @@ Bias chain start-up against the supply ramp
 .include $ROOT/ip/replica.spice
 
 .param tramp=1e-4
+.csparam vdd_v={vdd}
 
 * Ramp the supply from 0 V
 Vdd vdd 0 PWL(0 0 {tramp} {vdd})
@@ -61,7 +62,12 @@ echo "i_expected_ua = $&iexp_ua"
 let tcross = -1
 let tleave = -1
 let tgp = -1
-meas tran tcross when v(vdd)=1.14 rise=1
+* At a 1.14 V corner the supply only reaches 1.14 V, so the crossing is taken 1 mV below it
+let vcross = 1.14
+if vdd_v < 1.141
+  let vcross = vdd_v - 1m
+end
+meas tran tcross when v(vdd)=$&vcross rise=1
 let band = abs(icore - ifinal) - 0.01 * ifinal
 meas tran tleave when band=0 cross=last
 let gp_band = abs(v(gp_err)) - 3m
