@@ -59,8 +59,10 @@ Vmode0 mode0_src 0 pwl(0 {vdd} {t_mode} {vdd} {t_mode+0.1n} 0)
 Rmode0 mode0_src mode0 50
 Vlow low_src 0 0
 Rmode1 low_src mode1 50
-Rrsel1 low_src read_sel1 50
-Rrsel0 low_src read_sel0 50
+* read_sel 3 adds no channel to the forced current
+Vhigh high_src 0 {vdd}
+Rrsel1 high_src read_sel1 50
+Rrsel0 high_src read_sel0 50
 
 * Show code_f until the read, then step through code_n, code_p, code_t and code_f
 Vcsel1 csel1_src 0 pwl(0 {vdd} {t_read} {vdd} {t_read+0.1n} 0 {t_read+200n} 0 {t_read+200.1n} {vdd})

@@ -53,8 +53,10 @@ Vmode0 mode0_src 0 {vdd}
 Rmode0 mode0_src mode0 50
 Vlow low_src 0 0
 Rmode1 low_src mode1 50
-Rrsel1 low_src read_sel1 50
-Rrsel0 low_src read_sel0 50
+* read_sel 3 adds no channel to the forced current
+Vhigh high_src 0 {vdd}
+Rrsel1 high_src read_sel1 50
+Rrsel0 high_src read_sel0 50
 Vcsel csel_src 0 {vdd}
 Rcsel1 csel_src code_sel1 50
 Rcsel0 csel_src code_sel0 50

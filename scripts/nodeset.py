@@ -158,8 +158,13 @@ def settle(state, corner):
     seeds = []
     current = OUTDIR / f"{state}_{corner}.nodeset"
     # ff_cold's file holds expressions over ff_hot's values, which Newton alone cannot read
+    # Guesses of nodes that the channel no longer has are dropped, and its new nodes take
+    # their power-up values
     if current.exists() and corner != "ff_cold":
-        seeds.append(("the present guesses", re.findall(r"v\([^)]*\)=\S+", current.read_text())))
+        settled = {entry.split("=")[0]: entry for entry in guesses}
+        kept = {entry.split("=")[0]: entry for entry in re.findall(r"v\([^)]*\)=\S+", current.read_text())
+                if entry.split("=")[0] in settled}
+        seeds.append(("the present guesses", [kept.get(name, entry) for name, entry in settled.items()]))
     seeds.append(("the power-up state", guesses))
     for label, seed in seeds:
         if converges(state, corner, includes, seed):
