@@ -20,15 +20,27 @@ TRIM_TEMP = 27.0
 CAP_LEVELS = (0.1, 0.3, 0.5)
 CAP_FREQUENCY = 1e6
 
-# Corners whose idle guesses the channel deck picks by .if
-MAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
+# Power-up before the DC runs: the PTAT core settles within 4.5 us and gp within 14 us
+SUPPLY_RAMP = 1e-6
+POWERUP_TIME = 20e-6
+POWERUP_STEP = 100e-9
+MIN_NODES = 50
+
+# Static chop states (chop1, chop0) in the order of the Gray counter
+CHOP_STATES = ((0, 0), (0, 1), (1, 1), (1, 0))
 
 # Static states of the channel: settle (ramp on its reset switch), released ramp held, read mode
 STATES = {
-    "settle": dict(extra="", reset_v="{vdd}", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e12"),
-    "released": dict(extra="", reset_v="0", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e-3"),
-    "read": dict(extra="", reset_v="{vdd}", force_v="{vdd}", pin_v="{vdd}", pin_r="10", ramp_v="0", ramp_r="1e12"),
+    "settle": dict(extra="", reset_v="{vdd}", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e12",
+                   chop0_v="0", chop1_v="0"),
+    "released": dict(extra="", reset_v="0", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e-3",
+                     chop0_v="0", chop1_v="0"),
+    "read": dict(extra="", reset_v="{vdd}", force_v="{vdd}", pin_v="{vdd}", pin_r="10", ramp_v="0", ramp_r="1e12",
+                 chop0_v="0", chop1_v="0"),
 }
+
+# Nets that some runs hold, left out of every set of guesses
+HELD = ("v(xdut.ramp)", "v(xdut.xramp.")
 
 
 def temperature_legs(start):
@@ -43,44 +55,41 @@ def temperature_legs(start):
     return legs
 
 
-def ramp_free_guesses(folder, digits=None):
-    """Copy the idle channel's guesses without the ramp net and the ramp block's nodes, rounded to
-    some digits if asked, since Newton sometimes fails from close guesses and not from rough ones."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    # Take the main corners alone, since the deck reads no other file
-    for corner in MAIN_CORNERS:
-        source = ROOT / "benches" / "nodeset" / f"idle_{corner}.nodeset"
-        kept = []
-        for line in source.read_text().splitlines():
-            if line.startswith(".nodeset"):
-                entries = [rounded(entry, digits) for entry in line.split()[1:]
-                           if not entry.startswith(("v(xdut.ramp)", "v(xdut.xramp."))]
-                line = ".nodeset " + " ".join(entries) if entries else ""
-            kept.append(line)
-        (folder / source.name).write_text("\n".join(kept) + "\n")
-    return folder
+def read_state(path):
+    """Return the channel's node voltages from a wrnodev file, as v(node) and value."""
+    path = Path(path)
+    if not path.exists():
+        raise BlockRunError(f"{path.name} was not written")
+    state = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.ic\s+(v\(xdut\.[^)]*\))\s*=\s*(\S+)$", line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError as error:
+            raise BlockRunError(f"{path.name}: '{line.strip()}' is not numeric") from error
+        if not math.isfinite(value):
+            raise BlockRunError(f"{path.name}: '{line.strip()}' is not finite")
+        state[match.group(1)] = value
+    if len(state) < MIN_NODES:
+        raise BlockRunError(f"{path.name}: only {len(state)} channel nodes")
+    return state
 
 
-def rounded(entry, digits):
-    """Round one nodeset entry, v(node)=value or v(node)={vdd-value}."""
-    if digits is None:
-        return entry
-    match = re.match(r"(v\([^)]*\))=(\{vdd-)?([-+0-9.eE]+)(\})?$", entry)
-    if not match:
-        raise BlockRunError(f"unreadable guess '{entry}'")
-    value = f"{round(float(match.group(3)), digits):g}"
-    return f"{match.group(1)}={{vdd-{value}}}" if match.group(2) else f"{match.group(1)}={value}"
+def write_guesses(path, state, digits=None, held=HELD):
+    """Write a state as .nodeset lines without the held nets, rounded to some digits if asked,
+    since Newton sometimes fails from close guesses and not from rough ones."""
+    entries = [f"{node}={value if digits is None else round(value, digits):.6g}"
+               for node, value in state.items() if not (held and node.startswith(held))]
+    lines = [".nodeset " + " ".join(entries[index:index + 5]) for index in range(0, len(entries), 5)]
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
-def typical_guesses(folder, source):
-    """Put the typical corner's guesses under every corner's name, for runs that start at 27 C."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = (Path(source) / "idle_tt.nodeset").read_text()
-    for corner in MAIN_CORNERS:
-        (folder / f"idle_{corner}.nodeset").write_text(text)
-    return folder
+def chop_level(bit):
+    return "{vdd}" if bit else "0"
 
 
 def ramp_cap_line(netlist):
@@ -105,35 +114,57 @@ class ChannelRuns:
         self.vdd = float(vdd)
         self.temp = float(temp)
         self.replica = replica_parent(self.run_dir)
-        self.guesses = [ramp_free_guesses(self.run_dir / "guess_idle", digits=None),
-                        ramp_free_guesses(self.run_dir / "guess_rounded", digits=2)]
-        self.typical = typical_guesses(self.run_dir / "guess_typical", self.guesses[0])
+        self.template = (DECKS / "channel_dc.sp").read_text()
+        self.powerups = {}
+        self.guesses = self.powerup(self.temp)
         # Some mismatch samples find no operating point at a hot or cold corner from its own
         # guesses, yet reach it by sweeping from 27 C, so every sweep may start there instead
-        self.starts = [(self.temp, None)] + ([(TRIM_TEMP, self.typical)] if self.temp != TRIM_TEMP else [])
-        self.template = (DECKS / "channel_dc.sp").read_text()
+        self.starts = [self.temp] + ([TRIM_TEMP] if self.temp != TRIM_TEMP else [])
         self.good = None
+
+    def powerup(self, temp):
+        """Power the channel up from 0 V at one temperature in the settle state and return its
+        final state as guesses, exact and rounded to 10 mV. Each temperature is run once."""
+        if temp in self.powerups:
+            return self.powerups[temp]
+        name = f"powerup_{round(temp * 10)}"
+        print(f"model: power-up at {temp:g} C for the operating-point guesses", flush=True)
+        analysis = (f"option temp={temp:g}\n"
+                    f"tran {POWERUP_STEP:g} {POWERUP_TIME:g} uic\n"
+                    f"wrnodev {name}.ic")
+        deck = (DECKS / "channel_powerup.sp").read_text().format(
+            header=self.header, netlist=self.netlist, replica=self.replica, root=ROOT,
+            ramp_time=f"{SUPPLY_RAMP:g}", analysis=analysis)
+        run(self.run_dir, name, deck)
+        state = read_state(self.run_dir / f"{name}.ic")
+        self.powerups[temp] = [write_guesses(self.run_dir / f"{name}.nodeset", state),
+                               write_guesses(self.run_dir / f"{name}_rounded.nodeset", state, digits=2)]
+        return self.powerups[temp]
 
     def deck(self, state, analysis, guesses=None, **overrides):
         values = {key: value.format(vdd=self.vdd) for key, value in dict(STATES[state], **overrides).items()}
         return self.template.format(header=self.header, netlist=self.netlist, replica=self.replica,
                                     root=ROOT, guesses=guesses or self.guesses[0], analysis=analysis, **values)
 
-    def run(self, name, state, analysis, first=None, probe=None, **overrides):
+    def run(self, name, state, analysis, start=None, probe=None, **overrides):
         """Run one analysis, trying each set of guesses in turn until Newton converges without the
         transient fallback. Guesses only steer Newton; a run that needs the fallback still fails.
 
-        The set that served the last run goes first. Any other set is first tried on the probe, an
-        operating point at the sweep's first value: a sweep whose first point needs the fallback
-        goes on through the fallback at every point (a minute or two), the probe fails in a second."""
-        candidates = [first] if first else []
-        if self.good in self.guesses:
+        A run that starts at 27 C away from the corner's temperature tries the guesses of a power-up
+        at 27 C first. Then the set that served the last run goes first. Any other set is first
+        tried on the probe, an operating point at the sweep's first value: a sweep whose first point
+        needs the fallback goes on through the fallback at every point (a minute or two), the probe
+        fails in a second."""
+        candidates = []
+        if start is not None and start != self.temp:
+            candidates += self.powerup(start)
+        if self.good in self.guesses and self.good not in candidates:
             candidates.append(self.good)
         candidates += [guesses for guesses in self.guesses if guesses not in candidates]
         failures = []
         for guesses in candidates:
             try:
-                if probe and guesses is not self.good:
+                if probe and guesses != self.good:
                     run(self.run_dir, f"{name}_probe", self.deck(state, probe, guesses=guesses, **overrides))
                 log = run(self.run_dir, name, self.deck(state, analysis, guesses=guesses, **overrides))
             except BlockRunError as error:
@@ -148,27 +179,21 @@ class ChannelRuns:
 
     def keep_state(self, name):
         """Add the state that a run wrote with wrnodev as guesses for the runs after it."""
-        state = self.run_dir / f"{name}.ic"
-        if not state.exists():
+        path = self.run_dir / f"{name}.ic"
+        if not path.exists():
             return
-        folder = self.run_dir / f"guess_{name}"
-        folder.mkdir(exist_ok=True)
-        seeds = [".nodeset " + line[4:] for line in state.read_text().splitlines()
-                 if line.startswith(".ic ") and "xdut.ramp" not in line and "xdut.xramp." not in line]
-        for corner in MAIN_CORNERS:
-            (folder / f"idle_{corner}.nodeset").write_text("\n".join(seeds) + "\n")
-        self.guesses.insert(1, folder)
+        self.guesses.insert(1, write_guesses(self.run_dir / f"{name}.nodeset", read_state(path)))
 
     def sweep(self, name, state, make_analysis, rows, **overrides):
         """Run both temperature legs of a sweep, from the corner's temperature or else from 27 C,
         and return the two legs' output tables."""
         failures = []
-        for start, first in self.starts:
+        for start in self.starts:
             try:
                 tables = []
                 for leg, leg_start, stop, step, count in temperature_legs(start):
                     leg_name = f"{name}_{leg}"
-                    self.run(leg_name, state, make_analysis(leg_name, leg_start, stop, step), first=first,
+                    self.run(leg_name, state, make_analysis(leg_name, leg_start, stop, step), start=start,
                              probe=f"option temp={leg_start:g}\nop", **overrides)
                     tables.append(read_table(self.run_dir / f"{leg_name}.txt", rows, count))
                 return tables
@@ -179,32 +204,53 @@ class ChannelRuns:
         raise BlockRunError("; ".join(failures))
 
     def sense(self):
-        """Sense current and isense at the end of a settle, -20 to 100 C."""
-        def analysis(name, start, stop, step):
-            # The state at the end of the sweep serves as guesses for the later runs
-            return (f"dc temp {start:g} {stop + step / 100:.10g} {step:.10g}\n"
-                    f"let isense = {STEER}\n"
-                    f"wrdata {name}.txt isense v(xdut.isense) v(xdut.ramp)\n"
-                    f"wrnodev settle_state.ic")
-        tables = self.sweep("sense", "settle", analysis, 3)
-        self.keep_state("settle_state")
-        table = np.concatenate(tables)
-        return sorted_by_temperature(list(table[:, 0]), list(table[:, 1]), list(table[:, 3]), list(table[:, 5]))
+        """Sense current, isense and the ramp at the end of a settle, -20 to 100 C, each the mean
+        over the four static chop states."""
+        temps, columns = None, []
+        for chop1, chop0 in CHOP_STATES:
+            label = f"{chop1}{chop0}"
+            print(f"model: sense sweep in chop state {label}", flush=True)
+
+            # The state 00 sweep ends in the state that seeds the later runs
+            def analysis(name, start, stop, step, keep=(label == "00")):
+                return (f"dc temp {start:g} {stop + step / 100:.10g} {step:.10g}\n"
+                        f"let isense = {STEER}\n"
+                        f"wrdata {name}.txt isense v(xdut.isense) v(xdut.ramp)"
+                        + ("\nwrnodev settle_state.ic" if keep else ""))
+            tables = self.sweep(f"sense_{label}", "settle", analysis, 3,
+                                chop0_v=chop_level(chop0), chop1_v=chop_level(chop1))
+            if label == "00":
+                self.keep_state("settle_state")
+            table = np.concatenate(tables)
+            merged = sorted_by_temperature(list(table[:, 0]), list(table[:, 1]), list(table[:, 3]),
+                                           list(table[:, 5]))
+            if temps is not None and not np.allclose(temps, merged[0]):
+                raise BlockRunError("the sense sweeps of the chop states disagree on their temperatures")
+            temps = merged[0]
+            columns.append(np.array(merged[1:]))
+
+        # Report the chop states' spread of the sense current about their mean
+        states = np.array(columns)
+        mean = states.mean(axis=0)
+        spread = float(np.max(np.abs(states[:, 0] / mean[0] - 1)))
+        print(f"model: chop states differ from their mean by up to {100 * spread:.4f} % in sense current",
+              flush=True)
+        return temps, mean[0], mean[1], mean[2]
 
     def read(self, sense_temps, isense_levels):
         """Current through the pin in read mode, pin at VDD, at the trim temperature and on the way
         to it from the corner's own."""
         failures = []
-        for start, first in self.starts:
+        for start in self.starts:
             try:
-                return self.read_from(start, first, float(np.interp(start, sense_temps, isense_levels)))
+                return self.read_from(start, float(np.interp(start, sense_temps, isense_levels)))
             except BlockRunError as error:
                 if "no operating point by Newton" not in str(error):
                     raise
                 failures.append(str(error))
         raise BlockRunError("; ".join(failures))
 
-    def read_from(self, start, first, isense_level):
+    def read_from(self, start, isense_level):
         # Close the force gate with the pin at isense and raise the pin to VDD, since Newton fails
         # on read mode from the idle guesses. That state then seeds the sweep to the trim temperature.
         steps = 24
@@ -213,7 +259,7 @@ class ChannelRuns:
                     f"dc vpin {isense_level:.6f} {self.vdd + step / 100:.6f} {step:.8f}\n"
                     f"wrdata read_pin.txt i(vpin)\n"
                     f"wrnodev read_state.ic")
-        self.run("read_pin", "read", analysis, first=first, probe=f"option temp={start:g}\nop",
+        self.run("read_pin", "read", analysis, start=start, probe=f"option temp={start:g}\nop",
                  pin_v=f"{isense_level:.6f}")
         table = read_table(self.run_dir / "read_pin.txt", 1, steps + 1)
         if abs(table[-1, 0] - self.vdd) > 1e-6:
@@ -224,16 +270,12 @@ class ChannelRuns:
         state = self.run_dir / "read_state.ic"
         if not state.exists():
             raise BlockRunError("read_pin: no read-mode state was written")
-        seeds = [".nodeset " + line[4:] for line in state.read_text().splitlines() if line.startswith(".ic ")]
-        if len(seeds) < 50:
-            raise BlockRunError(f"read_pin: only {len(seeds)} nodes in the read-mode state")
-        (self.run_dir / "read_state.nodeset").write_text("\n".join(seeds) + "\n")
+        seeds = write_guesses(self.run_dir / "read_state.nodeset", read_state(state), held=())
         count = max(1, math.ceil(abs(TRIM_TEMP - start) / TEMP_STEP - 1e-9))
         tstep = (TRIM_TEMP - start) / count
         analysis = (f"dc temp {start:g} {TRIM_TEMP + tstep / 100:.10g} {tstep:.10g}\n"
                     f"wrdata read_trim.txt i(vpin)")
-        deck = re.sub(r'^\.include "[^"]*idle_\w+\.nodeset"$', '.include "read_state.nodeset"',
-                      self.deck("read", analysis), flags=re.M)
+        deck = self.deck("read", analysis, guesses=seeds)
         run(self.run_dir, "read_trim", deck)
         table = read_table(self.run_dir / "read_trim.txt", 1, count + 1)
         return sorted_by_temperature(list(table[:, 0]), list(-table[:, 1]))
@@ -264,12 +306,12 @@ class ChannelRuns:
         for level in CAP_LEVELS:
             name = f"cap_{round(level * 1000)}mv"
             failures = []
-            for start, first in self.starts:
+            for start in self.starts:
                 analysis = (f"option temp={start:g}\nac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}\n"
                             f"let cap = abs(imag(i(vramp))) / (2*pi*{CAP_FREQUENCY:g})\n"
                             f"echo \"ramp_cap = $&cap\"")
                 try:
-                    log = self.run(name, "released", analysis, first=first, ramp_v=f"{level:g}")
+                    log = self.run(name, "released", analysis, start=start, ramp_v=f"{level:g}")
                     break
                 except BlockRunError as error:
                     if "no operating point by Newton" not in str(error):

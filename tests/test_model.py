@@ -1,5 +1,6 @@
 # Tests of the conversion and temperature model
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from pvtmon_model import (F_CLK, READ_EXCESS, VREF, Channel, KitLaw, LinearLaw, kit_law,  # noqa: E402
                           offset_cycles, readout, temperature_errors, transition_capacitance, worst)
+from channel_runs import CHOP_STATES, ChannelRuns, chop_level, read_state, write_guesses  # noqa: E402
 from spice import BlockRunError, check_log, read_echo, read_table  # noqa: E402
 
 LAW = KitLaw(tc1=170e-6, tc2=0.4e-6, tnf=1.5e-4)
@@ -158,3 +160,67 @@ def test_transient_fallback_fails():
     with pytest.raises(BlockRunError):
         check_log((CASES / "transient_op.log").read_text(), "cap")
     check_log((CASES / "cap_good.log").read_text(), "cap")
+
+
+# Guesses from the power-up and the chop states
+def write_state(path, count, extra=""):
+    lines = ["* Intermediate Transient Solution", ".ic v(vdd_src) = 1.2", ".ic v(xdut.ramp) = 0.0015",
+             ".ic v(xdut.xramp.sw) = 0.3"]
+    lines += [f".ic v(xdut.xcore.n{index}) = {0.01 * index + 0.001234:g}" for index in range(count)]
+    path.write_text("\n".join(lines + [extra]) + "\n")
+    return path
+
+
+def test_state_keeps_only_channel_nodes(tmp_path):
+    state = read_state(write_state(tmp_path / "powerup.ic", 60))
+    assert "v(vdd_src)" not in state
+    assert state["v(xdut.xcore.n3)"] == pytest.approx(0.031234)
+    assert len(state) == 62
+
+
+@pytest.mark.parametrize("count, extra", [(20, ""), (60, ".ic v(xdut.gp) = nan"), (60, ".ic v(xdut.gp) = 0.6x")])
+def test_state_rejects_short_or_bad_files(tmp_path, count, extra):
+    with pytest.raises(BlockRunError):
+        read_state(write_state(tmp_path / "powerup.ic", count, extra))
+
+
+def test_state_missing_file_fails(tmp_path):
+    with pytest.raises(BlockRunError):
+        read_state(tmp_path / "missing.ic")
+
+
+def test_guesses_leave_out_the_ramp_and_round(tmp_path):
+    state = read_state(write_state(tmp_path / "powerup.ic", 60))
+    exact = write_guesses(tmp_path / "exact.nodeset", state).read_text()
+    rounded = write_guesses(tmp_path / "rounded.nodeset", state, digits=2).read_text()
+    kept = write_guesses(tmp_path / "kept.nodeset", state, held=()).read_text()
+    assert "xdut.ramp" not in exact and "xdut.xramp." not in exact
+    assert "v(xdut.ramp)=0.0015" in kept
+    assert "v(xdut.xcore.n3)=0.031234" in exact
+    assert re.search(r"v\(xdut\.xcore\.n3\)=0\.03(\s|$)", rounded)
+    assert all(line.startswith(".nodeset ") for line in exact.splitlines())
+
+
+def test_chop_states_follow_the_gray_counter():
+    assert CHOP_STATES[0] == (0, 0)
+    assert len(set(CHOP_STATES)) == 4
+    for state, following in zip(CHOP_STATES, CHOP_STATES[1:] + CHOP_STATES[:1]):
+        assert sum(a != b for a, b in zip(state, following)) == 1
+
+
+def test_decks_take_chop_levels_and_guesses(tmp_path):
+    runs = ChannelRuns.__new__(ChannelRuns)
+    runs.header, runs.netlist, runs.replica = tmp_path / "h.spice", tmp_path / "n.spice", tmp_path / "r.spice"
+    runs.vdd = 1.2
+    runs.template = (ROOT / "model" / "decks" / "channel_dc.sp").read_text()
+    runs.guesses = [tmp_path / "powerup_270.nodeset"]
+    deck = runs.deck("settle", "op", chop0_v=chop_level(1), chop1_v=chop_level(0))
+    assert "Vchop0 chop0 0 1.2" in deck and "Vchop1 chop1 0 0" in deck
+    assert f'.include "{tmp_path / "powerup_270.nodeset"}"' in deck
+    assert "nodeset/" not in deck and ".if" not in deck
+    for state in ("settle", "released", "read"):
+        assert "Vchop0 chop0 0 0" in runs.deck(state, "op")
+
+    powerup = (ROOT / "model" / "decks" / "channel_powerup.sp").read_text().format(
+        header="h", netlist="n", replica="r", root=ROOT, ramp_time="1e-06", analysis="tran 1n 1u uic")
+    assert "pwl(0 0 1e-06 {vdd})" in powerup and "tran 1n 1u uic" in powerup

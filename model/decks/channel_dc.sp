@@ -4,15 +4,9 @@ Model block runs, channel at DC
 .include "{replica}"
 .include "{root}/ip/pvtmon.spice"
 
-* Operating-point guesses of the idle channel, picked by the kit's process parameter
-* The copies leave out the ramp net, which some runs hold elsewhere.
-.if (sg13g2_lv_nmos_ctl < 1.0)
-.include "{guesses}/idle_ss_cold.nodeset"
-.elseif (sg13g2_lv_nmos_ctl > 1.3)
-.include "{guesses}/idle_ff_hot.nodeset"
-.else
-.include "{guesses}/idle_tt.nodeset"
-.endif
+* Operating-point guesses from this run's own power-up or a later state
+* The power-up and settle guesses leave out the ramp net, which some runs hold elsewhere.
+.include "{guesses}"
 
 * More Newton iterations before ngspice gives up on a mismatch sample
 .options method=gear reltol=1e-4 itl1=500
@@ -27,8 +21,8 @@ Vramp_rst ramp_rst 0 {reset_v}
 Vaz az 0 {{vdd}}
 Vtb_force tb_force 0 {force_v}
 Vtb_read tb_read 0 0
-Vchop0 chop0 0 0
-Vchop1 chop1 0 0
+Vchop0 chop0 0 {chop0_v}
+Vchop1 chop1 0 {chop1_v}
 Ccmp cmp 0 5f
 
 * Tester pin, floating except in read mode
