@@ -39,8 +39,12 @@ STATES = {
                  chop0_v="0", chop1_v="0"),
 }
 
-# Nets that some runs hold, left out of every set of guesses
+# Nets that some runs hold, left out of the guesses
 HELD = ("v(xdut.ramp)", "v(xdut.xramp.")
+
+# Start-up branch nodes held by leakage alone in operation, left out of every set of guesses.
+# Newton fails from their own settled level at ff (ff_hot, ff_27), while it converges without them.
+LEAKAGE_HELD = ("v(xdut.xcore.pr)", "v(xdut.xcore.pq)")
 
 
 def temperature_legs(start):
@@ -81,7 +85,8 @@ def write_guesses(path, state, digits=None, held=HELD):
     """Write a state as .nodeset lines without the held nets, rounded to some digits if asked,
     since Newton sometimes fails from close guesses and not from rough ones."""
     entries = [f"{node}={value if digits is None else round(value, digits):.6g}"
-               for node, value in state.items() if not (held and node.startswith(held))]
+               for node, value in state.items()
+               if node not in LEAKAGE_HELD and not (held and node.startswith(held))]
     lines = [".nodeset " + " ".join(entries[index:index + 5]) for index in range(0, len(entries), 5)]
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
@@ -116,11 +121,12 @@ class ChannelRuns:
         self.replica = replica_parent(self.run_dir)
         self.template = (DECKS / "channel_dc.sp").read_text()
         self.powerups = {}
-        self.guesses = self.powerup(self.temp)
+        self.guesses = list(self.powerup(self.temp))
         # Some mismatch samples find no operating point at a hot or cold corner from its own
-        # guesses, yet reach it by sweeping from 27 C, so every sweep may start there instead
-        self.starts = [self.temp] + ([TRIM_TEMP] if self.temp != TRIM_TEMP else [])
-        self.good = None
+        # guesses, yet reach it by sweeping from 27 C, and the kit's fs at 27 C reaches it only
+        # from 100 C, so a run may start at any of these in turn
+        self.starts = list(dict.fromkeys([self.temp, TRIM_TEMP, TEMP_HIGH, TEMP_LOW]))
+        self.good = {}
 
     def powerup(self, temp):
         """Power the channel up from 0 V at one temperature in the settle state and return its
@@ -150,21 +156,17 @@ class ChannelRuns:
         """Run one analysis, trying each set of guesses in turn until Newton converges without the
         transient fallback. Guesses only steer Newton; a run that needs the fallback still fails.
 
-        A run that starts at 27 C away from the corner's temperature tries the guesses of a power-up
-        at 27 C first. Then the set that served the last run goes first. Any other set is first
-        tried on the probe, an operating point at the sweep's first value: a sweep whose first point
-        needs the fallback goes on through the fallback at every point (a minute or two), the probe
-        fails in a second."""
-        candidates = []
-        if start is not None and start != self.temp:
-            candidates += self.powerup(start)
-        if self.good in self.guesses and self.good not in candidates:
-            candidates.append(self.good)
-        candidates += [guesses for guesses in self.guesses if guesses not in candidates]
+        The set that served the last run from the same start goes first, then the power-up at the
+        start's temperature, then the later states. Any other set is first tried on the probe, an
+        operating point at the sweep's first value: a sweep whose first point needs the fallback
+        goes on through the fallback at every point (a minute or two), the probe fails in seconds."""
+        start = self.temp if start is None else start
+        good = self.good.get(start)
+        candidates = list(dict.fromkeys(([good] if good else []) + self.powerup(start) + self.guesses))
         failures = []
         for guesses in candidates:
             try:
-                if probe and guesses != self.good:
+                if probe and guesses != good:
                     run(self.run_dir, f"{name}_probe", self.deck(state, probe, guesses=guesses, **overrides))
                 log = run(self.run_dir, name, self.deck(state, analysis, guesses=guesses, **overrides))
             except BlockRunError as error:
@@ -172,10 +174,15 @@ class ChannelRuns:
                     raise
                 failures.append(guesses.name)
                 continue
-            if guesses in self.guesses:
-                self.good = guesses
+            self.good[start] = guesses
+            self.prefer(start)
             return log
         raise BlockRunError(f"{name}: no operating point by Newton from {', '.join(failures)}")
+
+    def prefer(self, start):
+        """Try a start that served first in the runs after it, since each failed start costs its probes."""
+        self.starts.remove(start)
+        self.starts.insert(0, start)
 
     def keep_state(self, name):
         """Add the state that a run wrote with wrnodev as guesses for the runs after it."""
@@ -188,7 +195,7 @@ class ChannelRuns:
         """Run both temperature legs of a sweep, from the corner's temperature or else from 27 C,
         and return the two legs' output tables."""
         failures = []
-        for start in self.starts:
+        for start in list(self.starts):
             try:
                 tables = []
                 for leg, leg_start, stop, step, count in temperature_legs(start):
@@ -233,15 +240,14 @@ class ChannelRuns:
         states = np.array(columns)
         mean = states.mean(axis=0)
         spread = float(np.max(np.abs(states[:, 0] / mean[0] - 1)))
-        print(f"model: chop states differ from their mean by up to {100 * spread:.4f} % in sense current",
-              flush=True)
+        print(f"model: chop states differ from their mean sense current by at most {spread:.1e}", flush=True)
         return temps, mean[0], mean[1], mean[2]
 
     def read(self, sense_temps, isense_levels):
         """Current through the pin in read mode, pin at VDD, at the trim temperature and on the way
         to it from the corner's own."""
         failures = []
-        for start in self.starts:
+        for start in list(self.starts):
             try:
                 return self.read_from(start, float(np.interp(start, sense_temps, isense_levels)))
             except BlockRunError as error:
@@ -306,7 +312,7 @@ class ChannelRuns:
         for level in CAP_LEVELS:
             name = f"cap_{round(level * 1000)}mv"
             failures = []
-            for start in self.starts:
+            for start in list(self.starts):
                 analysis = (f"option temp={start:g}\nac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}\n"
                             f"let cap = abs(imag(i(vramp))) / (2*pi*{CAP_FREQUENCY:g})\n"
                             f"echo \"ramp_cap = $&cap\"")

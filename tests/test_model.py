@@ -167,6 +167,7 @@ def write_state(path, count, extra=""):
     lines = ["* Intermediate Transient Solution", ".ic v(vdd_src) = 1.2", ".ic v(xdut.ramp) = 0.0015",
              ".ic v(xdut.xramp.sw) = 0.3"]
     lines += [f".ic v(xdut.xcore.n{index}) = {0.01 * index + 0.001234:g}" for index in range(count)]
+    lines += [".ic v(xdut.xcore.pq) = 3.7e-06"]
     path.write_text("\n".join(lines + [extra]) + "\n")
     return path
 
@@ -175,7 +176,7 @@ def test_state_keeps_only_channel_nodes(tmp_path):
     state = read_state(write_state(tmp_path / "powerup.ic", 60))
     assert "v(vdd_src)" not in state
     assert state["v(xdut.xcore.n3)"] == pytest.approx(0.031234)
-    assert len(state) == 62
+    assert len(state) == 63
 
 
 @pytest.mark.parametrize("count, extra", [(20, ""), (60, ".ic v(xdut.gp) = nan"), (60, ".ic v(xdut.gp) = 0.6x")])
@@ -196,6 +197,7 @@ def test_guesses_leave_out_the_ramp_and_round(tmp_path):
     kept = write_guesses(tmp_path / "kept.nodeset", state, held=()).read_text()
     assert "xdut.ramp" not in exact and "xdut.xramp." not in exact
     assert "v(xdut.ramp)=0.0015" in kept
+    assert "xcore.pq" not in exact + rounded + kept
     assert "v(xdut.xcore.n3)=0.031234" in exact
     assert re.search(r"v\(xdut\.xcore\.n3\)=0\.03(\s|$)", rounded)
     assert all(line.startswith(".nodeset ") for line in exact.splitlines())
