@@ -43,7 +43,7 @@ STATES = {
 HELD = ("v(xdut.ramp)", "v(xdut.xramp.")
 
 # Start-up branch nodes held by leakage alone in operation, left out of every set of guesses.
-# Newton fails from their own settled level at ff (ff_hot, ff_27), while it converges without them.
+# Newton fails from their own settled level at ff_hot, ff_27 and fs_27, and converges without them.
 LEAKAGE_HELD = ("v(xdut.xcore.pr)", "v(xdut.xcore.pq)")
 
 
@@ -127,6 +127,7 @@ class ChannelRuns:
         # from 100 C, so a run may start at any of these in turn
         self.starts = list(dict.fromkeys([self.temp, TRIM_TEMP, TEMP_HIGH, TEMP_LOW]))
         self.good = {}
+        self.chop_spread = None
 
     def powerup(self, temp):
         """Power the channel up from 0 V at one temperature in the settle state and return its
@@ -240,6 +241,7 @@ class ChannelRuns:
         states = np.array(columns)
         mean = states.mean(axis=0)
         spread = float(np.max(np.abs(states[:, 0] / mean[0] - 1)))
+        self.chop_spread = spread
         print(f"model: chop states differ from their mean sense current by at most {spread:.1e}", flush=True)
         return temps, mean[0], mean[1], mean[2]
 

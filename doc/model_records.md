@@ -60,3 +60,36 @@ The ramp net is scaled from 2.7 to 3.3 pF at tt. Worst error after the trim, in 
 | 3.30 | +2.59 | +1.64 |
 
 At tt the transition search finds 3.0264 pF for a ramp net of 3.0335 pF.
+
+## Model at the kit's process corners and the crossings
+
+This section is kept by hand below the generated tables, so a new `make model` must carry it over. Every run in it took its operating-point guesses from its own power-up and averaged the sense sweep over the four chop states (doc/notes/model-powerup-guesses.md). The first eleven rows come from `signoff sim benches/outside.toml model --corner tt,ss_27,ff_27,sf_27,fs_27,ss_cold_high,ff_hot_low,ss_hot,ff_cold,ss_cold_bcs,ff_hot_wcs --samples 0 -j 2 --out /tmp/model/all` at commit 3b4d382, and the last two from `signoff sim signoff/pvtmon.toml model --corner ss_cold,ff_hot --samples 2 -j 2 --out /tmp/model/samples` at the same commit. Every run gave temp_error_c, and no accepted operating point came from the transient fallback.
+
+| Corner | temp_error_c (K) | code_t_model | code_t_transistor | code_t_diff_lsb | i_t_ua | Block runs (s) | Whole run (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 2.720 | 167 | 168 | 1 | 1.0839 | 35 | 191 |
+| ss_27 | 3.043 | 167 | 168 | 1 | 1.0846 | 36 | 194 |
+| ff_27 | 1.633 | 168 | 168 | 0 | 1.0828 | 34 | 189 |
+| sf_27 | 2.431 | 167 | 168 | 1 | 1.0836 | 33 | 187 |
+| fs_27 | 2.903 | 167 | 168 | 1 | 1.0839 | 32 | 188 |
+| ss_cold_high | 2.648 | 240 | 241 | 1 | 0.8303 | 25 | 181 |
+| ff_hot_low | 2.407 | 109 | 110 | 1 | 1.4925 | 24 | 194 |
+| ss_hot | 2.788 | 163 | 163 | 0 | 1.2234 | 104 | 278 |
+| ff_cold | 2.263 | 161 | 161 | 0 | 1.0138 | 27 | 186 |
+| ss_cold_bcs | 3.860 | 161 | 161 | 0 | 1.0160 | 26 | 182 |
+| ff_hot_wcs | 1.383 | 163 | 164 | 1 | 1.2203 | 120 | 283 |
+| ss_cold | 2.854 | 240 | 241 | 1 | 0.8307 | 28 | 190 |
+| ff_hot | 2.316 | 109 | 110 | 1 | 1.4918 | 26 | 186 |
+
+Block runs are timed from the start of the model to the start of its transistor frame, and the whole run includes the frame. temp_error_c exceeds 3 K at ss_27 and ss_cold_bcs. At ss_hot and ff_hot_wcs Newton fails on every DC run, and source stepping finds each point in 6 to 8 s, which makes their block runs three to four times longer. At tt, ss_cold and ff_hot the figures agree with the generated tables above to within 0.01 K.
+
+The four chop states (chop1, chop0) = 00, 01, 11 and 10 gave identical sense tables at every corner, as they must while the chop inputs are unused.
+
+### Cost of the power-up and the chop states
+
+| Step | tt | ss_cold, ff_hot and the crossings |
+|---|---|---|
+| Power-up, 20 us at a 100 ns step | 2.2 s | 1.8 to 2.8 s |
+| Sense sweeps of the chop states 01, 11 and 10 | 5.4 s | 2.8 to 3.4 s, 16.5 to 18.5 s at ss_hot and ff_hot_wcs |
+
+Each ngspice run keeps one thread, and the chop states run one after another. The block runs at tt took 35 s, against 26 s before the change (`signoff sim signoff/pvtmon.toml model --corner tt --samples 0 --out /tmp/model/base_tt` at commit 4c9a8cd, whose figures all equal the new ones). The mismatch sample runs 1 and 2 at ss_cold and ff_hot took 26 to 27 s each, within the 20 to 35 s that sample runs took before the change. Over the 36 sample runs and 3 plain runs of CI, the additions come to about 5 core-minutes, or under a minute of wall time at 8 runs in parallel.
