@@ -48,7 +48,7 @@ LEAKAGE_HELD = ("v(xdut.xcore.pr)", "v(xdut.xcore.pq)")
 
 
 def temperature_legs(start):
-    """Return the sweeps from the corner's own temperature up and down, each ending on its limit."""
+    """Return the sweeps from a start temperature up and down, each ending on its limit."""
     legs = []
     for name, stop in (("up", TEMP_HIGH), ("down", TEMP_LOW)):
         if abs(stop - start) < 1e-9:
@@ -193,8 +193,8 @@ class ChannelRuns:
         self.guesses.insert(1, write_guesses(self.run_dir / f"{name}.nodeset", read_state(path)))
 
     def sweep(self, name, state, make_analysis, rows, **overrides):
-        """Run both temperature legs of a sweep, from the corner's temperature or else from 27 C,
-        and return the two legs' output tables."""
+        """Run both temperature legs of a sweep, from the corner's temperature or else from the
+        other starts, and return the legs' output tables."""
         failures = []
         for start in list(self.starts):
             try:
@@ -260,7 +260,7 @@ class ChannelRuns:
 
     def read_from(self, start, isense_level):
         # Close the force gate with the pin at isense and raise the pin to VDD, since Newton fails
-        # on read mode from the idle guesses. That state then seeds the sweep to the trim temperature.
+        # on read mode from the settle guesses. That state then seeds the sweep to the trim temperature.
         steps = 24
         step = (self.vdd - isense_level) / steps
         analysis = (f"option temp={start:g}\n"
