@@ -42,6 +42,10 @@ def block_runs(run_dir, header, netlist, vdd, temp):
     cap_levels, cap_ramp, cap_lone = channel.capacitance()
     print("model: comparator delay, pin charge and noise", flush=True)
     comparator = run_comparator(run_dir, header, netlist, vdd)
+    print("model: sense current at the tester's supply", flush=True)
+    sense_trim = channel.trim_current()
+    print("model: ramp release", flush=True)
+    release = channel.release()
 
     # Ramp net in conversion: the comparator's pin takes its conversion charge, not its auto-zero load
     cmp_temps = sorted(comparator["charge_ff"])
@@ -51,10 +55,15 @@ def block_runs(run_dir, header, netlist, vdd, temp):
     delay = np.array([[comparator["delay_ns"][(t, s)] * 1e-9 for s in slopes] for t in cmp_temps])
     noise = math.hypot(np.interp(temp, cmp_temps, [comparator["store_noise_mv"][t] for t in cmp_temps]),
                        np.interp(temp, cmp_temps, [comparator["compare_noise_mv"][t] for t in cmp_temps]))
-    return Channel(temps=temps, sense=sense, ramp_start=ramp_start, copy_temps=copy_temps, copy_levels=copy_levels, copy_ratio=copy_ratio,
+    model = Channel(temps=temps, sense=sense, ramp_start=ramp_start, copy_temps=copy_temps, copy_levels=copy_levels, copy_ratio=copy_ratio,
                    cap_levels=cap_levels, cap_node=cap_ramp - az_cap + charge, cap_lone=float(np.mean(cap_lone)),
                    delay_temps=np.array(cmp_temps), delay_slopes=np.array(slopes), delay=delay,
                    noise_mv=float(noise), offset=offset_cycles())
+
+    # Take the charge lost at release as the time that the run's ramp lags the model's, at its current
+    elapsed, level, current = release
+    model.release_charge = (elapsed - model.ramp_time(current, temp, level)[0]) * current
+    return model, sense_trim, channel.chop_spread
 
 
 def transistor_conversion(run_dir, header, netlist):
@@ -75,7 +84,7 @@ def transistor_conversion(run_dir, header, netlist):
 def main():
     run_dir, header, netlist, vdd, temp, seed = environment()
     spiceinit(run_dir)
-    channel = block_runs(run_dir, header, netlist, vdd, temp)
+    channel, sense_trim, chop_spread = block_runs(run_dir, header, netlist, vdd, temp)
 
     # Save the parameters first, since the readout law is fitted from them
     record = {key: (value.tolist() if isinstance(value, np.ndarray) else value)
@@ -84,8 +93,7 @@ def main():
     parameters.write_text(json.dumps({"channel": record}, indent=1))
     law = fitted_law()
 
-    # Trim as the tester does, with the comparator noise drawn from a fixed seed
-    sense_trim = channel.sense_at(TRIM_TEMP)
+    # Trim as the tester does at its own supply, with the comparator noise drawn from a fixed seed
     trim, transitions = trim_code(channel, sense_trim, np.random.default_rng(TRIM_SEED))
     exact = unquantized_code(channel, sense_trim, TRIM_TEMP)[0]
 
@@ -106,6 +114,9 @@ def main():
     sense = channel.sense_at(temp)
     figures.update({
         "i_t_ua": sense * 1e6,
+        "i_t_trim_ua": sense_trim * 1e6,
+        "sense_chop_spread": chop_spread,
+        "release_charge_fc": channel.release_charge * 1e15,
         "i_t_m20_ua": channel.sense_at(-20.0) * 1e6,
         "code_t_m20": channel.code(channel.sense_at(-20.0), -20.0),
         "code_t_100": channel.code(channel.sense_at(100.0), 100.0),

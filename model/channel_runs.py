@@ -29,15 +29,22 @@ MIN_NODES = 50
 # Static chop states (chop1, chop0) in the order of the Gray counter
 CHOP_STATES = ((0, 0), (0, 1), (1, 1), (1, 0))
 
-# Static states of the channel: settle (ramp on its reset switch), released ramp held, read mode
+# Static states of the channel: settle (ramp on its reset switch) and released ramp held
 STATES = {
-    "settle": dict(extra="", reset_v="{vdd}", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e12",
-                   chop0_v="0", chop1_v="0"),
-    "released": dict(extra="", reset_v="0", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0", ramp_r="1e-3",
-                     chop0_v="0", chop1_v="0"),
-    "read": dict(extra="", reset_v="{vdd}", force_v="{vdd}", pin_v="{vdd}", pin_r="10", ramp_v="0", ramp_r="1e12",
-                 chop0_v="0", chop1_v="0"),
+    "settle": dict(extra="", reset_v="{vdd}", az_v="{vdd}", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0",
+                   ramp_r="1e12", chop0_v="0", chop1_v="0"),
+    "released": dict(extra="", reset_v="0", az_v="{vdd}", force_v="0", pin_v="{vdd}", pin_r="1e12", ramp_v="0",
+                     ramp_r="1e-3", chop0_v="0", chop1_v="0"),
 }
+
+# Tester's supply at the trim
+TRIM_VDD = 1.2
+
+# Release run: az falls, then the ramp is released and runs this long towards VREF
+AZ_FALL = 20e-9
+RELEASE = 60e-9
+RELEASE_RUN = 400e-9
+EDGE = 100e-12
 
 # Nets that some runs hold, left out of the guesses
 HELD = ("v(xdut.ramp)", "v(xdut.xramp.")
@@ -129,24 +136,26 @@ class ChannelRuns:
         self.good = {}
         self.chop_spread = None
 
-    def powerup(self, temp):
-        """Power the channel up from 0 V at one temperature in the settle state and return its
-        final state as guesses, exact and rounded to 10 mV. Each temperature is run once."""
-        if temp in self.powerups:
-            return self.powerups[temp]
-        name = f"powerup_{round(temp * 10)}"
+    def powerup(self, temp, chop=(0, 0)):
+        """Power the channel up from 0 V at one temperature in the settle state and a static chop
+        state, and return its final state as guesses, exact and rounded to 10 mV. Each temperature
+        and chop state is run once, since the sources' drains sit elsewhere in each chop state."""
+        if (temp, chop) in self.powerups:
+            return self.powerups[(temp, chop)]
+        name = f"powerup_{round(temp * 10)}" + ("" if chop == (0, 0) else f"_{chop[0]}{chop[1]}")
         print(f"model: power-up at {temp:g} C for the operating-point guesses", flush=True)
         analysis = (f"option temp={temp:g}\n"
                     f"tran {POWERUP_STEP:g} {POWERUP_TIME:g} uic\n"
                     f"wrnodev {name}.ic")
         deck = (DECKS / "channel_powerup.sp").read_text().format(
             header=self.header, netlist=self.netlist, replica=self.replica, root=ROOT,
-            ramp_time=f"{SUPPLY_RAMP:g}", analysis=analysis)
+            ramp_time=f"{SUPPLY_RAMP:g}", analysis=analysis,
+            chop0="vddd" if chop[1] else "0", chop1="vddd" if chop[0] else "0")
         run(self.run_dir, name, deck)
         state = read_state(self.run_dir / f"{name}.ic")
-        self.powerups[temp] = [write_guesses(self.run_dir / f"{name}.nodeset", state),
-                               write_guesses(self.run_dir / f"{name}_rounded.nodeset", state, digits=2)]
-        return self.powerups[temp]
+        self.powerups[(temp, chop)] = [write_guesses(self.run_dir / f"{name}.nodeset", state),
+                                       write_guesses(self.run_dir / f"{name}_rounded.nodeset", state, digits=2)]
+        return self.powerups[(temp, chop)]
 
     def deck(self, state, analysis, guesses=None, **overrides):
         values = {key: value.format(vdd=self.vdd) for key, value in dict(STATES[state], **overrides).items()}
@@ -162,8 +171,10 @@ class ChannelRuns:
         operating point at the sweep's first value: a sweep whose first point needs the fallback
         goes on through the fallback at every point (a minute or two), the probe fails in seconds."""
         start = self.temp if start is None else start
-        good = self.good.get(start)
-        candidates = list(dict.fromkeys(([good] if good else []) + self.powerup(start) + self.guesses))
+        chop = tuple(int(overrides.get(key, "0") != "0") for key in ("chop1_v", "chop0_v"))
+        good = self.good.get((start, chop))
+        later = self.guesses if chop == (0, 0) else []
+        candidates = list(dict.fromkeys(([good] if good else []) + self.powerup(start, chop) + later))
         failures = []
         for guesses in candidates:
             try:
@@ -175,7 +186,7 @@ class ChannelRuns:
                     raise
                 failures.append(guesses.name)
                 continue
-            self.good[start] = guesses
+            self.good[(start, chop)] = guesses
             self.prefer(start)
             return log
         raise BlockRunError(f"{name}: no operating point by Newton from {', '.join(failures)}")
@@ -245,48 +256,42 @@ class ChannelRuns:
         print(f"model: chop states differ from their mean sense current by at most {spread:.1e}", flush=True)
         return temps, mean[0], mean[1], mean[2]
 
-    def read(self, sense_temps, isense_levels):
-        """Current through the pin in read mode, pin at VDD, at the trim temperature and on the way
-        to it from the corner's own."""
-        failures = []
-        for start in list(self.starts):
-            try:
-                return self.read_from(start, float(np.interp(start, sense_temps, isense_levels)))
-            except BlockRunError as error:
-                if "no operating point by Newton" not in str(error):
-                    raise
-                failures.append(str(error))
-        raise BlockRunError("; ".join(failures))
+    def trim_current(self, vdd=TRIM_VDD, temp=TRIM_TEMP):
+        """Sense current at the tester's supply and temperature, mean over the four chop states."""
+        currents = []
+        for chop1, chop0 in CHOP_STATES:
+            analysis = (f"option temp={temp:g}\nop\n"
+                        f"let isense = {STEER}\n"
+                        f"echo \"trim_sense = $&isense\"")
+            log = self.run(f"trim_{chop1}{chop0}", "settle", analysis, start=temp, extra=f".param vdd={vdd:g}",
+                           chop0_v=chop_level(chop0), chop1_v=chop_level(chop1))
+            currents += read_echo(log, "trim_sense", 1)
+        return float(np.mean(currents))
 
-    def read_from(self, start, isense_level):
-        # Close the force gate with the pin at isense and raise the pin to VDD, since Newton fails
-        # on read mode from the settle guesses. That state then seeds the sweep to the trim temperature.
-        steps = 24
-        step = (self.vdd - isense_level) / steps
-        analysis = (f"option temp={start:g}\n"
-                    f"dc vpin {isense_level:.6f} {self.vdd + step / 100:.6f} {step:.8f}\n"
-                    f"wrdata read_pin.txt i(vpin)\n"
-                    f"wrnodev read_state.ic")
-        self.run("read_pin", "read", analysis, start=start, probe=f"option temp={start:g}\nop",
-                 pin_v=f"{isense_level:.6f}")
-        table = read_table(self.run_dir / "read_pin.txt", 1, steps + 1)
-        if abs(table[-1, 0] - self.vdd) > 1e-6:
-            raise BlockRunError("read_pin: the pin sweep did not end at VDD")
-        if abs(start - TRIM_TEMP) < 1e-9:
-            return np.array([start]), np.array([-table[-1, 1]])
-
-        state = self.run_dir / "read_state.ic"
-        if not state.exists():
-            raise BlockRunError("read_pin: no read-mode state was written")
-        seeds = write_guesses(self.run_dir / "read_state.nodeset", read_state(state), held=())
-        count = max(1, math.ceil(abs(TRIM_TEMP - start) / TEMP_STEP - 1e-9))
-        tstep = (TRIM_TEMP - start) / count
-        analysis = (f"dc temp {start:g} {TRIM_TEMP + tstep / 100:.10g} {tstep:.10g}\n"
-                    f"wrdata read_trim.txt i(vpin)")
-        deck = self.deck("read", analysis, guesses=seeds)
-        run(self.run_dir, "read_trim", deck)
-        table = read_table(self.run_dir / "read_trim.txt", 1, count + 1)
-        return sorted_by_temperature(list(table[:, 0]), list(-table[:, 1]))
+    def release(self):
+        """Ramp level and sense current after az falls and the reset switch opens, at the corner's
+        temperature in chop state 00. Returns the time from the release to the end of the run, the
+        ramp level there and the sense current."""
+        vdd = f"{self.vdd:g}"
+        az = f"pwl(0 {vdd} {AZ_FALL:g} {vdd} {AZ_FALL + EDGE:g} 0)"
+        reset = f"pwl(0 {vdd} {RELEASE:g} {vdd} {RELEASE + EDGE:g} 0)"
+        stop = RELEASE + RELEASE_RUN
+        analysis = (f"tran 0.5n {stop:g}\n"
+                    f"let isense = {STEER}\n"
+                    f"let t_release = -1\n"
+                    f"meas tran t_release WHEN v(ramp_rst)={self.vdd / 2:g} FALL=1\n"
+                    f"let level = -1\n"
+                    f"meas tran level FIND v(xdut.ramp) AT={stop:g}\n"
+                    f"let current = isense[0]\n"
+                    f"echo \"release_time = $&t_release\"\n"
+                    f"echo \"release_level = $&level\"\n"
+                    f"echo \"release_current = $&current\"")
+        log = self.run("release", "settle", analysis, reset_v=reset, az_v=az)
+        released, level, current = (read_echo(log, name, 1)[0]
+                                    for name in ("release_time", "release_level", "release_current"))
+        if not 0 < released < stop or not 0 < level < VREF or current <= 0:
+            raise BlockRunError(f"release: unreadable run, release {released}, level {level}, current {current}")
+        return stop - released, level, current
 
     def copy(self):
         """Current into the held ramp net against the sense current, over ramp level and temperature."""

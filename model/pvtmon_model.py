@@ -137,6 +137,7 @@ class Channel:
     delay: np.ndarray          # [temp, slope], s
     noise_mv: float            # comparator noise, input-referred rms, estimate
     offset: int = 2
+    release_charge: float = 0.0  # charge taken from the ramp at release, C
 
     def sense_at(self, temp):
         return np.interp(temp, self.temps, self.sense)
@@ -160,18 +161,20 @@ class Channel:
         return np.array([np.interp(np.log(slope), logs, by_slope[:, point])
                          for point, slope in enumerate(slopes)])
 
-    def ramp_time(self, currents, temps):
-        """Time from release to the ramp reaching VREF: the integral of C(v) dv / (k(v) I), from the
-        level that the reset switch leaves, which scales with the current."""
+    def ramp_time(self, currents, temps, level=VREF):
+        """Time from release to the ramp reaching a level: the integral of C(v) dv / (k(v) I), from
+        the level that the reset switch leaves, which scales with the current, plus the time that
+        the charge taken at release costs."""
         currents, temps = np.broadcast_arrays(np.atleast_1d(currents), np.atleast_1d(temps))
         fraction = np.linspace(0, 1, 121)
         start = np.interp(temps, self.temps, self.ramp_start) * currents / self.sense_at(temps)
-        levels = start[:, None] + (VREF - start[:, None]) * fraction[None, :]
+        levels = start[:, None] + (level - start[:, None]) * fraction[None, :]
         unique, index = np.unique(temps, return_inverse=True)
         ratio = self.copy_at(unique, np.linspace(0, VREF, 61))[index]
         copy = np.array([np.interp(levels[row], np.linspace(0, VREF, 61), ratio[row]) for row in range(len(temps))])
         integrand = self.cap_at(levels) / (copy * currents[:, None])
-        return np.sum((integrand[:, 1:] + integrand[:, :-1]) / 2 * np.diff(levels, axis=1), axis=1)
+        charging = np.sum((integrand[:, 1:] + integrand[:, :-1]) / 2 * np.diff(levels, axis=1), axis=1)
+        return charging + self.release_charge / (copy[:, 0] * currents)
 
     def cycles(self, currents, temps):
         """Cycles from the release edge to the comparator's output edge, not rounded."""

@@ -18,6 +18,10 @@ from bench import TRIM_SEED  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
+
+# The kit's process corners at 27 C and the crossings of benches/outside.toml, run once
+OTHER_CORNERS = ("tt", "ss_27", "ff_27", "sf_27", "fs_27", "ss_cold_high", "ff_hot_low", "ss_hot", "ff_cold",
+                 "ss_cold_bcs", "ff_hot_wcs")
 DOC = ROOT / "doc"
 PICTURES = DOC / "datasheet"
 
@@ -27,6 +31,8 @@ def load(run_folder, corner):
     if not path.exists():
         raise SystemExit(f"records: no model parameters at {path}")
     record = json.loads(path.read_text())
+    if "figures" not in record:
+        raise SystemExit(f"records: the model run at {corner} stopped before its figures, see {path.parent}")
     channel = Channel(**{key: (np.array(value) if isinstance(value, list) else value)
                          for key, value in record["channel"].items()})
     return channel, record["figures"]
@@ -43,6 +49,8 @@ def figure(width=6.4, height=4.0):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--from", dest="source", help="an existing signoff sim folder of the model bench")
+    parser.add_argument("--corners-from", dest="corners_source",
+                        help="an existing signoff sim folder of the model at the other corners")
     args = parser.parse_args()
     source = Path(args.source) if args.source else ROOT / "build" / "model"
     command = (f"signoff sim signoff/pvtmon.toml model --corner {','.join(CORNERS)} --samples 0 -j 3 "
@@ -51,11 +59,16 @@ def main():
         print(f"records: {command}", flush=True)
         if subprocess.run(command.split(), cwd=ROOT).returncode != 0:
             raise SystemExit("records: the model runs failed")
+    corners_source = Path(args.corners_source) if args.corners_source else ROOT / "build" / "model_corners"
+    corners_command = (f"signoff sim benches/outside.toml model --corner {','.join(OTHER_CORNERS)} --samples 0 -j 3 "
+                       f"--out {corners_source.relative_to(ROOT) if corners_source.is_relative_to(ROOT) else corners_source}")
+    if not args.corners_source:
+        print(f"records: {corners_command}", flush=True)
+        subprocess.run(corners_command.split(), cwd=ROOT)
 
     law = fitted_law()
     channels = {corner: load(source, corner) for corner in CORNERS}
-    trims = {corner: trim_code(channel, channel.sense_at(TRIM_TEMP), np.random.default_rng(TRIM_SEED))[0]
-             for corner, (channel, _) in channels.items()}
+    trims = {corner: figures["trim_code"] for corner, (_, figures) in channels.items()}
     PICTURES.mkdir(parents=True, exist_ok=True)
     origin = f"`{command}`" if not args.source else f"the plain runs in {args.source}"
     lines = ["# Model records", "",
@@ -142,6 +155,26 @@ def main():
                             "cap_lone": cap})
         trim = trim_code(scaled, scaled.sense_at(TRIM_TEMP), np.random.default_rng(TRIM_SEED))[0]
         lines.append(f"| {cap * 1e12:.2f} | {worst(temperature_errors(scaled, law, trim)):+.2f} | {trim:.3f} |")
+    lines.append("")
+    # Every other corner, failures too
+    origin = f"`{corners_command}`" if not args.corners_source else f"the runs in {args.corners_source}"
+    lines += ["## The kit's process corners and the crossings", "",
+              f"From {origin}, one plain run a corner. Each run takes its operating-point guesses from its own "
+              "power-up. A run that gave no figure is listed with the end of its log.", "",
+              "| Corner | temp_error_c (K) | code_t model / transistor | code_t_diff_cycles | i_t_ua | Trim residue (counts) |",
+              "|---|---|---|---|---|---|"]
+    for corner in OTHER_CORNERS:
+        path = corners_source / "spec" / "model" / corner / "model_parameters.json"
+        record = json.loads(path.read_text()) if path.exists() else {}
+        figures = record.get("figures")
+        if not figures or "code_t_transistor" not in figures:
+            log = corners_source / "spec" / "model" / corner / "command.log"
+            last = log.read_text().strip().splitlines()[-1] if log.exists() and log.read_text().strip() else "no log"
+            lines.append(f"| {corner} | failed: {last} | | | | |")
+            continue
+        lines.append(f"| {corner} | {figures['temp_error_c']:.2f} | {figures['code_t_model']:.0f} / "
+                     f"{figures['code_t_transistor']:.0f} | {figures['code_t_diff_cycles']:+.2f} | "
+                     f"{figures['i_t_ua']:.4f} | {figures['trim_residue_counts']:+.3f} |")
     lines.append("")
     (DOC / "model_records.md").write_text("\n".join(lines))
     print(f"records: wrote {DOC / 'model_records.md'} and three pictures in {PICTURES}")

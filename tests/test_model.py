@@ -52,6 +52,15 @@ def test_copy_ratio_and_capacitance_enter_the_ramp():
     assert channel.ramp_time(1e-6, 27.0)[0] == pytest.approx(1.8e-6 * 1.02 / 0.99, rel=1e-9)
 
 
+def test_release_charge_costs_its_time():
+    channel = ideal_channel(delay=0.0)
+    channel.release_charge = 3e-15
+    # 3 fC at 1 uA is 3 ns, and at 2 uA 1.5 ns, on top of 1.8 us and 0.9 us
+    assert channel.ramp_time(1e-6, 27.0)[0] == pytest.approx(1.803e-6, rel=1e-9)
+    assert channel.ramp_time(2e-6, 27.0)[0] == pytest.approx(0.9015e-6, rel=1e-9)
+    assert channel.ramp_time(1e-6, 27.0, level=0.3)[0] == pytest.approx(0.903e-6, rel=1e-9)
+
+
 def test_offset_read_from_the_rtl():
     assert offset_cycles() == 2
 
@@ -263,9 +272,11 @@ def test_decks_take_chop_levels_and_guesses(tmp_path):
     assert "Vchop0 chop0 0 1.2" in deck and "Vchop1 chop1 0 0" in deck
     assert f'.include "{tmp_path / "powerup_270.nodeset"}"' in deck
     assert "nodeset/" not in deck and ".if" not in deck
-    for state in ("settle", "released", "read"):
+    for state in ("settle", "released"):
         assert "Vchop0 chop0 0 0" in runs.deck(state, "op")
 
     powerup = (ROOT / "model" / "decks" / "channel_powerup.sp").read_text().format(
-        header="h", netlist="n", replica="r", root=ROOT, ramp_time="1e-06", analysis="tran 1n 1u uic")
+        header="h", netlist="n", replica="r", root=ROOT, ramp_time="1e-06", analysis="tran 1n 1u uic",
+        chop0="vddd", chop1="0")
     assert "pwl(0 0 1e-06 {vdd})" in powerup and "tran 1n 1u uic" in powerup
+    assert "Rchop0 vddd chop0 50" in powerup and "Rchop1 0 chop1 50" in powerup

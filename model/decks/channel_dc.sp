@@ -18,7 +18,7 @@ Vsel_n sel_n 0 0
 Vsel_p sel_p 0 0
 Vsel_t sel_t 0 {{vdd}}
 Vramp_rst ramp_rst 0 {reset_v}
-Vaz az 0 {{vdd}}
+Vaz az 0 {az_v}
 Vtb_force tb_force 0 {force_v}
 Vtb_read tb_read 0 0
 Vchop0 chop0 0 {chop0_v}
@@ -43,7 +43,7 @@ set noaskquit
 * Cut ngspice's transient fallback to a token run. Its operating point is refused anyway, and
 * the full fallback costs half a minute before the next set of guesses is tried.
 optran 1 1 1 1n 1n 0
-save i(vpin) i(vramp) v(xdut.isense) v(xdut.ramp) @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
+save i(vpin) i(vramp) v(xdut.isense) v(xdut.ramp) v(ramp_rst) @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
 {analysis}
 .endc
 .end

@@ -14,7 +14,7 @@ Vref vref_src 0 pwl(0 0 {ramp_time} 0.6)
 Rref vref_src vref 1k
 Cref vref 0 10p
 
-* Settle state with the temperature channel selected, chop state 00
+* Settle state with the temperature channel selected, in one static chop state
 Rsel_n sel_n 0 50
 Rsel_p sel_p 0 50
 Rsel_t vddd sel_t 50
@@ -22,8 +22,8 @@ Rramp_rst vddd ramp_rst 50
 Raz vddd az 50
 Rtb_force tb_force 0 50
 Rtb_read tb_read 0 50
-Rchop0 chop0 0 50
-Rchop1 chop1 0 50
+Rchop0 {chop0} chop0 50
+Rchop1 {chop1} chop1 50
 Ccmp cmp 0 5f
 
 * Control wire loads
