@@ -16,7 +16,7 @@ EmergePVTMonitor crossing-time shift under supply ripple
 .csparam t_az={t_az}
 .csparam t_gap={t_gap}
 .csparam phases={phases}
-.csparam slot={slot}
+.csparam t_chop={t_chop}
 
 * Operating-point guesses of this channel and corner
 * Pick them by the kit's process parameter, since .if cannot read the temperature
@@ -46,7 +46,9 @@ EmergePVTMonitor crossing-time shift under supply ripple
 .endif
 .endif
 
-.options method=gear reltol=1e-4
+* Every chop edge costs small time steps. A reltol of 1e-3 took 60 % of the time at tt and moved
+* the crossing by 0.07 ns of 1655 ns and the shifts by under 0.006 %.
+.options method=gear reltol=1e-3
 
 * Supply with the serializer's square wave from the start of the second slot
 * The step in Vcentre keeps the mean at the nominal supply.
@@ -122,11 +124,12 @@ Xload cmp_load cmp vdd 0 sg13g2_buf_1
 set noaskquit
 echo "ripple: channel $&channel, one clean conversion, then $&phases phases and a repeat of the first"
 
-* Check the slot against the sense current at the operating point
+* Size the slot from the sense current at the operating point
 * A 2 ns transient gives the operating point with the bridges held as in the hold. Take the
-* largest ramp capacitance of the corners and 10 % for the ramp node. The slot is 22 chop
-* periods, so that each release starts a chop period, and that is 89.056 ripple periods, so
-* each conversion moves 0.056 of a ripple period along and 18 phases span 0.95 of it.
+* largest ramp capacitance of the corners and 10 % for the ramp node. The slot is a whole
+* number of chop periods, so that each release starts a chop period. 17 periods are 68.816
+* ripple periods and step the phase by 13/16 of a period, so 16 slots visit every sixteenth
+* of it. 22 periods, for the longer ramps, step it by 0.056, so 18 phases span 0.95 of it.
 save @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
 tran 0.1n 2n
 let i_all = @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] + @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
@@ -137,7 +140,10 @@ if i_steer < 0.3u
 end
 let t_ramp = 1.1*3.3p*0.6/i_steer
 let t_need = t_az + t_gap + t_ramp + 100n
-let slot_len = slot
+let slot_len = 17*t_chop
+if t_need > slot_len
+  let slot_len = 22*t_chop
+end
 let t_stop = t_pre + (phases + 2)*slot_len
 let i_ua = i_steer*1e6
 let slot_ns = slot_len*1e9
@@ -153,6 +159,7 @@ end
 * Keep the slot in variables, since the transient makes a new plot
 set slot_len = "$&slot_len"
 set t_stop = "$&t_stop"
+alterparam slot = $slot_len
 
 * Run every conversion in one transient
 reset
