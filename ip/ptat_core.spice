@@ -254,7 +254,7 @@ XRN10 rn14 vss vss rppd w=0.5u l=100u b=0
 * x stays low until the core copy in XMPS outruns the keepers XMNK and XMNK2, whose gate is the
 * PMOS cascode line.  That line sits near VDD while the core is off and falls as the core current
 * rises, so x rises and every start-up device below turns off.  XMNKS then drops XMNK2, which
-* leaves a third of the keeper strength and gives x hysteresis.  Without it the first undershoot
+* leaves a fifth of the keeper strength and gives x hysteresis.  Without it the first undershoot
 * at 1.32 V and -20 C pulled x low again, and each re-entry kicked va and vb through the followers
 * and restarted the ringing.  In operation XMNK alone draws 0.03 to 0.15 uA through XMPS.  That
 * current never reaches the core.
@@ -264,8 +264,11 @@ XMPSC x vcp xs vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * counts only with the cascode line up
 XMNK x vcp vss vss sg13_lv_nmos w=0.15u l=32u ad=0.045p as=0.045p pd=0.9u ps=0.9u
 * operating keeper, a quarter of the former single keeper, holds x high through the ringing
-XMNK2 x vcp k2 vss sg13_lv_nmos w=0.15u l=16u ad=0.045p as=0.045p pd=0.9u ps=0.9u
-* release keeper, with XMNK three quarters of the former one, so x flips slightly earlier
+XMNK2 x vcp k2 vss sg13_lv_nmos w=0.15u l=4u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+* release keeper, strong so that x rises only near the working current
+* With the 16 um keeper x rose at 0.3 uA on a 10 us ramp, while VDD was still near 0.9 V.  The
+* core then rode the rest of the ramp at a quarter of its current, where its own va pole is
+* slow, and took 7.7 us to settle at tt.
 XMNKS k2 xb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * drops XMNK2 once x rises, minimum size because it only switches
 XMPX xb x vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u
@@ -281,20 +284,21 @@ XMPW vgf xc vg vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 XMNW vgf xb vg vss sg13_lv_nmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * NMOS half of the same switch
 
-* Bias the amplifier while the core is low
-* XMPE carries what XRB draws beyond the core copy in XMPQ, and XMPF2 adds that to ibo1.
-* The amplifier then runs on the larger of the two currents, so its bias does not step when
-* x rises.  A step would move out1 and leave the Miller capacitor to recharge through XRZ.
+* Set a floor under the amplifier bias
+* XMPE carries what XRB draws beyond the core copy in XMPQ, and XMPF2 adds that to ibo1, so
+* the amplifier runs on the larger of the two currents.  XRB stays connected in operation and
+* draws more than the core copy at every corner, so ibo1 follows XRB and no longer vg.  The
+* path from vg through the amplifier's bias into its output sink then drops out of the loop,
+* which gave the loop about 10 dB more gain margin, and the amplifier keeps its full bias
+* while the core is still low after x rises.
 XMPQ ne vg vdd vdd sg13_lv_pmos w=2u l=4u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * core copy, 1:1
 XMPE ne ne vdd vdd sg13_lv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * takes the excess of XRB over the core
 XMPF2 ibo1 ne vdd vdd sg13_lv_pmos w=1u l=2u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * 1:1 into ibo1
-XRB ne rb vss rppd w=0.5u l=1000u b=0
-* 510 kOhm, 1 to 2 uA, below the load limit of the amplifier
-XMNB rb xb vss vss sg13_lv_nmos w=0.5u l=0.5u ad=0.15p as=0.15p pd=1.6u ps=1.6u
-* opens XRB once x rises
+XRB ne vss vss rppd w=0.5u l=1000u b=0
+* 510 kOhm, 1.2 to 2.0 uA, above the core copy by 0.06 uA at 1.14 V and 100 C (ss)
 
 * Precharge va and vb
 * Two followers lift va and vb to one VGS below pr, which is a VGS and a VBE above ground,
@@ -384,7 +388,6 @@ CW37 od vss 2f
 CW38 vgc vss 2f
 CW39 xc vss 2f
 CW40 ne vss 2f
-CW41 rb vss 2f
 CW42 pr vss 2f
 CW43 pq vss 2f
 CW44 k2 vss 1f
