@@ -27,9 +27,13 @@ XMN2 out1 inp tail vss sg13_lv_nmos w=64u l=32u ad=19.2p as=19.2p pd=128.6u ps=1
 XMN3 dm inn tail vss sg13_lv_nmos w=64u l=32u ad=19.2p as=19.2p pd=128.6u ps=128.6u
 * matches XMN2
 
-* Make the local chop complement
+* Make the local chop phases
+* Two inverters in series, and the switch pairs take their gates from the first and second
+* output, so each switch sees a local edge of the same shape.
 XMPCI chopb chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
 XMNCI chopb chop vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
+XMPCT chopt chopb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
+XMNCT chopt chopb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 
 * Load the pair with a mirror
 * Both devices take their gate from dm.  The switches below put one drain on dm (the diode)
@@ -43,14 +47,14 @@ XMP2 lb dm vdd vdd sg13_lv_pmos w=8u l=4u ad=2.4p as=2.4p pd=16.6u ps=16.6u
 
 * Exchange the load devices on chop
 * The drains sit 0.3 to 0.5 V below VDD, where a PMOS with its gate at ground is well on.
-* Each switch carries half the tail current.  The switches are 2 um wide, because at 1 um the
-* start-up transient at tt on a 10 us ramp stopped with a timestep too small.
-XMSL1 la chop dm vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+* Each switch carries half the tail current.  Keep them at 1 um: at 2 um their channel charge
+* moved the sink current averaged over the chop periods 0.02 % off the mean of the static states.
+XMSL1 la chopt dm vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * XMP1 is the diode while chop is low
-XMSL2 lb chop out1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
-XMSL3 lb chopb dm vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMSL2 lb chopt out1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMSL3 lb chopb dm vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 * XMP2 is the diode while chop is high
-XMSL4 la chopb out1 vdd sg13_lv_pmos w=2u l=0.13u ad=0.6p as=0.6p pd=4.6u ps=4.6u
+XMSL4 la chopb out1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
 * Drive the output
 XMP3 out out1 vdd vdd sg13_lv_pmos w=16u l=2u ng=4 ad=4.8p as=4.8p pd=32.6u ps=32.6u
@@ -80,5 +84,6 @@ C8 obb vss 1f
 C9 la vss 2f
 C10 lb vss 2f
 C11 chopb vss 1f
+C12 chopt vss 1f
 
 .ends opamp_ptat
