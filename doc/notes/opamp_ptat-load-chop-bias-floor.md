@@ -56,3 +56,32 @@ Load devices of 4 by 2 um, 8 by 4 um and 16 by 8 um all left 0.126 mV sigma in t
 benches/ptat_mismatch.sp and benches/ptat_chop.sp take every operating point through a transient with the supply stepped (`optran 0 0 0 50n 40u 0`). With the former cells this converges. Any of the changes above, even XCC and XRZ alone on the former op-amp, made the chop bench stop in every static state with a timestep too small at Q1, and the mismatch bench in 1 to 3 of 30 samples, while Newton from the same guesses converged in the samples that were tried. The cause inside the transient was not found. In the chop bench a 10 us supply ramp inside the transient operating point (`optran 0 0 0 50n 40u 10u`) converges, and benches/ptat_chop_ramped.sp differs from benches/ptat_chop.sp in that line only. The same ramp in the mismatch bench failed more often (five operating points of sample 1), so the mismatch figures below come from the unchanged bench, over the samples that converged.
 
 ## Results
+| Target | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Gain margin, PTAT loop (10 dB) | gm_ptat_db | 12.51 | 12.47 | 12.43 |
+| Phase margin, PTAT loop (55 deg) | pm_ptat_deg | 94.9 | 103.4 | 83.8 |
+| Smallest margins of the three loops | gm_min_db, pm_min_deg | 12.51, 73.6 | 12.47, 70.1 | 12.43, 77.8 |
+| Same over 8 samples at tt | gm_min_db, pm_min_deg | 11.84 to 12.89, 72.6 to 75.5 | | |
+| Start-up (4.5 us), ramps of 1 us, 10 us, 0.1 ms, 1 ms | t_start_us | 3.09, 0.44, 0, 0 | 2.97, 2.20, 0, 0 | 4.08, 3.67, 0, 0 |
+| Offset of the loop, mean of the four states, 30 samples | offset_27_mv | -0.018 mV mean, 0.097 mV sigma | | |
+| Temperature ratio spread (0.00052), 30 samples | ratio_sink sigma, mean of the four states | 0.000514 | | |
+| Chop lines running against the static mean (0.01 %) | chop_error_pct, ramped copy of the chop bench | 0.0024 % | | |
+| Channel converting (3 %) | channel.err_max_pct | 0.93 % | | |
+| Supply sensitivity (0.02) | psrr.sens_max | 0.0109 | 0.0120 | 0.0078 |
+
+The PTAT loop crosses unity near 0.22 MHz and reaches -180 degrees near 1.7 MHz at every corner. gp settles within 3 mV in at most 14.2 us (ff_hot, 1 us ramp), as before.
+
+The commands were, from the worktree at the commit that adds this table:
+
+    signoff sim signoff/pvtmon.toml stability --corner tt,ss_cold,ff_hot --samples 0 -j 3
+    signoff sim signoff/pvtmon.toml stability --corner tt --samples 8 -j 3
+    signoff sim signoff/pvtmon.toml startup --corner tt,ss_cold,ff_hot --samples 0 -j 2
+    signoff sim benches/outside.toml ptat_mismatch --corner tt --samples 30 -j 2
+    signoff sim benches/outside.toml ptat_chop_ramped --corner tt --samples 0
+    signoff sim signoff/pvtmon.toml channel --corner tt --samples 0
+    signoff sim signoff/pvtmon.toml psrr --corner tt,ff_hot --samples 0 -j 2
+    signoff sim signoff/pvtmon.toml psrr --corner ss_cold --samples 0
+
+The stability runs at ff_hot need the guesses from `make nodeset`, which was run on the committed cells. With the planted fault (tests/faults/opamp_ptat_zero_resistor.patch, XRZ at 41 kOhm) the stability bench gives pm_ptat_deg of 59.7, 64.8 and 52.9 at tt, ss_cold and ff_hot, so phase_margin fails at ff_hot.
+
+The unchanged chop bench (`signoff sim benches/outside.toml ptat_chop --corner tt --samples 0`) still stops in the transient operating point of every static state. The amplifier's tail is now 1.15 to 2.04 uA instead of the core copy (0.85 to 1.52 uA), and XRB draws its 1.2 to 2.0 uA in operation, so the channel's supply current at tt is 60.6 uA (channel.idd_ua) against 57.0 uA in run C.
