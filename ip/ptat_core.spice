@@ -264,11 +264,12 @@ XMPSC x vcp xs vdd sg13_lv_pmos w=2u l=1u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 * counts only with the cascode line up
 XMNK x vcp vss vss sg13_lv_nmos w=0.15u l=32u ad=0.045p as=0.045p pd=0.9u ps=0.9u
 * operating keeper, a quarter of the former single keeper, holds x high through the ringing
-XMNK2 x vcp k2 vss sg13_lv_nmos w=0.15u l=4u ad=0.045p as=0.045p pd=0.9u ps=0.9u
+XMNK2 x vcp k2 vss sg13_lv_nmos w=0.15u l=8u ad=0.045p as=0.045p pd=0.9u ps=0.9u
 * release keeper, strong so that x rises only near the working current
-* With the 16 um keeper x rose at 0.3 uA on a 10 us ramp, while VDD was still near 0.9 V.  The
+* With a 16 um keeper x rose at 0.3 uA on a 10 us ramp, while VDD was still near 0.9 V.  The
 * core then rode the rest of the ramp at a quarter of its current, where its own va pole is
-* slow, and took 7.7 us to settle at tt.
+* slow, and took 7.7 us to settle at tt.  Do not go below 8 um: at 6 um and 4 um x never rose
+* at 1.32 V and -20 C (ff) on a 1 us ramp, and the followers held the core 9 % high.
 XMNKS k2 xb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.09p as=0.09p pd=1.2u ps=1.2u
 * drops XMNK2 once x rises, minimum size because it only switches
 XMPX xb x vdd vdd sg13_lv_pmos w=1u l=0.5u ad=0.3p as=0.3p pd=2.6u ps=2.6u
