@@ -87,6 +87,6 @@ The commands were, from the worktree at the commit that adds this table:
     signoff sim signoff/pvtmon.toml psrr --corner tt,ff_hot --samples 0 -j 2
     signoff sim signoff/pvtmon.toml psrr --corner ss_cold --samples 0
 
-The channel, psrr and chop runs were made with the 4 um keeper, which does not act once x is high. The stability runs at ff_hot need the guesses from `make nodeset`, which was run on the committed cells. With the planted fault (tests/faults/opamp_ptat_zero_resistor.patch, XRZ at 41 kOhm) the stability bench gives pm_ptat_deg of 59.7, 64.8 and 52.9 at tt, ss_cold and ff_hot, so phase_margin fails at ff_hot.
+The channel and psrr runs were made with the 4 um keeper, which does not act once x is high. The ramped chop bench gives 0.0024 % with either keeper. The stability runs at ff_hot need the guesses from `make nodeset`, which was run on the committed cells. With the planted fault (tests/faults/opamp_ptat_zero_resistor.patch, XRZ at 41 kOhm) the stability bench gives pm_ptat_deg of 59.7, 64.8 and 52.9 at tt, ss_cold and ff_hot, so phase_margin fails at ff_hot.
 
 The unchanged chop bench (`signoff sim benches/outside.toml ptat_chop --corner tt --samples 0`) still stops in the transient operating point of every static state. The amplifier's tail is now 1.15 to 2.04 uA instead of the core copy (0.85 to 1.52 uA), and XRB draws its 1.2 to 2.0 uA in operation, so the channel's supply current at tt is 60.6 uA (channel.idd_ua) against 57.0 uA in run C.
