@@ -46,7 +46,10 @@ save vg i(vsense) chop0 chop1
 * Settle each static state
 * The operating points are taken through a transient from the node sets, as in the
 * mismatch bench.
-optran 0 0 0 50n 40u 0
+* Ramp the supply over 10 us inside each transient operating point.  With the supply stepped,
+* the transient stopped with a timestep too small in the HBTs after small changes to the loop
+* op-amp, even where Newton from the same guesses converges.
+optran 0 0 0 50n 40u 10u
 let levels0 = vector(4) * 0
 let levels1 = vector(4) * 0
 let levels0[1] = vdd_v

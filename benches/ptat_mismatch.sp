@@ -40,7 +40,7 @@ save all @n.xcore.xmpac.nsg13_lv_pmos[ids]
 * Settle each static chop state at 27 C and 100 C
 * Each operating point is taken through a transient from the node sets, because Newton
 * iteration alone does not always find the running state.  The states run in Gray order.
-optran 0 0 0 50n 40u 0
+optran 0 0 0 10n 40u 0
 set states = ( state00 state01 state11 state10 )
 let levels0 = vector(4) * 0
 let levels1 = vector(4) * 0

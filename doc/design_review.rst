@@ -213,3 +213,83 @@ The model, the logic bench and the flow were read against the specification and 
      - minor
      - None. It is reported beside the analog supply current in the datasheet.
      - ``make flow``.
+
+Temperature channel
+-------------------
+
+The first complete channel met every transistor, logic and flow row but the temperature error, which read 3.84, 11.80 and 3.05 K (mean + 3 sigma of 12 samples) at tt, ss_cold and ff_hot against 3 K. The model's block runs and runs of the model at other corners showed T1 to T8, and a review of the revised plan by hand calculation found D1 to D5. The findings and what covers each one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The threshold mismatch of the PMOS core sources, the core copy and the NMOS fold, in weak or moderate inversion, adds a constant to dVBE like the op-amp's offset. I(100 C)/I(27 C) of the temperature sink spread by 0.0019 sigma, 0.57 K at 100 C, which the one-point trim cannot remove.
+     - serious
+     - Four equal core sources rotate through the Q1 branch, the R1 branch, the temperature copy and a bias copy, and the fold diode and sink trade places, on the sequencer's Gray chop counter (doc/notes/ptat_core-chopped-sources.md). The loop op-amp's load devices trade places on chop0, so only the pair's offset remains (doc/notes/opamp_ptat-load-chop-bias-floor.md). Nothing switches at va or vb, since the first op-amp chopper failed there (doc/notes/opamp_ptat-chopper.md).
+     - ``make ptatmm`` (ratio_sink over the mean of the four chop states, 30 samples), temperature_error.
+   * - T2
+     - The kit's nominal rppd and HBT terms are not the chain's law: 2.72 and 2.85 K worst in the plain runs at tt and ss_cold, where a bare 1/T law read 1.43 and 1.54 K.
+     - serious
+     - The channel's own law, the temperature as a cubic in code(27 C)/code, fitted on the plain model run at tt by model/fit_law.py and committed with its origin in model/readout_law.json. Every corner and sample reads through it.
+     - temperature_error at every corner, the fit's residue in model/readout_law.json.
+   * - T3
+     - One and eight HBT instances give the temperature current 7 % sigma, and two of 12 samples at ss_cold left the window at -20 C and overflowed.
+     - serious
+     - Q1 and Q2 are 8 and 64 unit instances in common centroid, R1 set for 2 % more current (D5).
+     - model bench at ss_cold with 12 samples, which prints code_t at -20 C and at 100 C.
+   * - T4
+     - The read-mode current sat 0.08 to 0.43 % above the conversion's own, and the typical correction left 0.9 K at ff_hot.
+     - moderate
+     - The trim value is the channel's own unquantized code at 27 C, found in force mode with the temperature channel selected (D3). Read mode is no longer part of the trim.
+     - model bench (trim_residue_counts), benches/force_channel.sp at tt.
+   * - T5
+     - The model counted 0.3 to 0.6 cycles short, because it left out the reset switch's charge at release, and code_t_diff_lsb was 1 at every corner.
+     - moderate
+     - A release block run (az falls, then the reset switch opens, at the corner's temperature) gives the charge lost at release, and the model adds its time. The model prints the unrounded difference code_t_diff_cycles.
+     - model_agreement, code_t_diff_cycles.
+   * - T6
+     - At the kit's fs corner the model bench found no operating point by Newton, because its guesses were files made at the three locked corners.
+     - moderate
+     - The model powers the channel up from 0 V in its own run folder, once for each start temperature and chop state, and every DC run takes its guesses from there (doc/notes/model-powerup-guesses.md).
+     - ``make model``, which runs the model at the kit's process corners at 27 C and at the crossings into doc/model_records.md.
+   * - T7
+     - The PTAT loop kept 60 to 78 degrees of phase margin, but its gain margin was 4.1 to 4.4 dB, and 3.1 to 4.6 dB over mismatch.
+     - serious
+     - The op-amp's bias no longer follows vg, which removes the local path that held the margin, and the compensation is 5.4 pF with 138 kOhm (doc/notes/opamp_ptat-load-chop-bias-floor.md).
+     - stability bench, which prints every loop's gain margin; rows gain_margin and gain_margin_mismatch of signoff/pvtmon.toml (10 dB).
+   * - T8
+     - gp sits 10.9 mV sigma off VDD - VREF over mismatch, so the P replica current spreads by 7.7 % sigma and the P code cannot tell fs from tt at 3 sigma.
+     - serious
+     - Not mended yet.
+     - pending (``pmos_drive_mismatch``).
+   * - D1
+     - A chop between two conversions of a frame cancels the offset in code_t, but a trim on one phase carries it, 7 K per mV at 100 C.
+     - serious
+     - The core chops inside every conversion, and each ramp is released at the start of a chop period, so code_t and the trim see the same mean.
+     - logic bench (every release at the start of a chop period, the chop lines against the Gray sequence), temperature_error.
+   * - D2
+     - The rounded mean of two conversions released on opposite clock edges errs by up to 0.75 count.
+     - serious
+     - No code is averaged. Each code comes from one conversion.
+     - logic bench (codes against the channel model).
+   * - D3
+     - Gain and current from two forced levels leave the comparator delay as a third unknown, and one conversion a step sees 0.1 to 0.3 LSB rms of noise.
+     - serious
+     - The tester takes the first two code_f transitions above zero forced current with the temperature channel selected, each the 50 % point of 256 conversions, and extrapolates 1/code back to zero forced current. The model runs this sequence with the comparator's noise estimate.
+     - model bench (trim_residue_counts), benches/force_channel.sp, logic bench (force mode with each read_sel, an abort on a change of read_sel, overflow).
+   * - D4
+     - Chopping the op-amp and the sources leaves the fold and the core copy, about 0.2 mV each.
+     - moderate
+     - The copy rotates with the sources and the fold devices trade places, so one target holds for the whole path: ratio_sink sigma at most 0.00052 over 30 samples.
+     - ``make ptatmm``.
+   * - D5
+     - npn13G2 mismatch is drawn once per instance. 4 and 32 instances leave the code at -20 C at ss_cold at 260 at 3 sigma.
+     - moderate
+     - 8 and 64 instances. ovf and code 255 at the end of the count, in normal and in force mode.
+     - model bench at ss_cold (code_t_m20), logic bench overflow cases.

@@ -21,8 +21,8 @@ A production tester calibrates the scale at wafer sort through the test pin. It 
 
 | Block | File | Contents |
 |---|---|---|
-| PTAT core | ip/ptat_core.spice | npn13G2 pair at 1:8 over an rppd resistor, PMOS sources driven by the loop op-amp, start-up branch that pre-charges the loop inputs, cascoded PTAT fold with a regulated sink and steering, bias currents for every block |
-| PTAT loop op-amp | ip/opamp_ptat.spice | Two-stage Miller amplifier with a 64 by 32 um NMOS pair in weak inversion and a degenerated PMOS load, for a low offset |
+| PTAT core | ip/ptat_core.spice | npn13G2 arrays of 8 and 64 units over an rppd resistor, four PMOS sources driven by the loop op-amp and rotated through their roles by the chop state, start-up branch that pre-charges the loop inputs, cascoded PTAT fold that trades places on the chop state, regulated sink and steering, bias currents for every block |
+| PTAT loop op-amp | ip/opamp_ptat.spice | Two-stage Miller amplifier with a 64 by 32 um NMOS pair in weak inversion and a PMOS load exchanged on the chop state, so that only the pair's offset remains |
 | Op-amp | ip/opamp.spice | Two-stage Miller amplifier with an NMOS input pair, used in gatebias |
 | Replicas | ip/replica.spice | Cascode gate lines from a copy of the NMOS sink, select inverters and steering around replica_core |
 | Replica core | ip/replica_core.spice | NMOS replica at VGS = VREF and PMOS replica at VSG = VREF with their cascodes and the PMOS fold, drawn in layout/replica_core.py |
@@ -45,6 +45,7 @@ A production tester calibrates the scale at wafer sort through the test pin. It 
 | ramp_rst | input | High holds the ramp at 0 V |
 | az | input | High auto-zeroes the comparator, falls before ramp_rst |
 | tb_force, tb_read | input | Test-bus switches |
+| chop0, chop1 | input | Chop state of the PTAT core and its loop op-amp |
 | cmp | output | Comparator output at logic levels |
 
 | Port of pvtmon_seq | Direction | Function |
@@ -52,23 +53,23 @@ A production tester calibrates the scale at wafer sort through the test pin. It 
 | clk, rst_n | input | 100 MHz clock, asynchronous active-low reset |
 | start | input | Starts a frame of N, P and T conversions (mode 0) or one force-mode conversion (mode 1) |
 | mode[1:0] | input | 0 normal, 1 force, 2 read the sense current, 3 read the mirror's copy |
-| read_sel[1:0] | input | Channel routed to the test pin in modes 2 and 3 (0 N, 1 P, 2 T) |
+| read_sel[1:0] | input | Channel routed to the test pin in modes 2 and 3 (0 N, 1 P, 2 T), and added to the forced current in mode 1 (3 none) |
 | cmp | input | Comparator output, synchronized by two flops |
-| sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read | output | Analog controls |
+| sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read, chop0, chop1 | output | Analog controls |
 | code_n, code_p, code_t, code_f | output | Codes, code_f from force mode, 255 on overflow |
 | valid, busy, ovf[2:0] | output | Frame done, conversion running, overflow of N, P, T |
 
 ## Operation
 
-Each conversion selects its channel and holds ramp_rst and az high for 400 cycles, so that isense settles and the comparator stores its offset. The sequencer then drops az, waits 4 cycles, and releases the ramp on a falling clock edge, so the count rounds rather than truncates. The count stops at the synchronized comparator edge or at 255, and a fixed count of 2 cycles (synchronizer latency and the comparator's mean delay) is subtracted. While idle, sel_t stays high so that the mirror's gate line stays charged.
+Each conversion selects its channel and holds ramp_rst and az high for 400 cycles, so that isense settles and the comparator stores its offset. The sequencer then drops az, waits at least 4 cycles until a chop period starts, and releases the ramp on that falling clock edge, so the count rounds rather than truncates and the ramp integrates whole chop periods. The chop state steps through 00, 01, 11 and 10 every 4 cycles and never stops outside reset. It rotates the PTAT core's sources, exchanges its fold and the loop op-amp's load, so their threshold mismatch cancels in the temperature current. The count stops at the synchronized comparator edge or at 255, and a fixed count of 2 cycles (synchronizer latency and the comparator's mean delay) is subtracted. While idle, sel_t stays high so that the mirror's gate line stays charged.
 
-In force mode (mode 1) tb_force closes at once and no channel is selected. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF) before asserting start; the result appears in code_f. From a pin resting at 0 V the force-mode current comes within 0.05 % of its final value, one step of the calibration search, 8.4 to 10.1 us after force mode is set with 15 pF, 35 to 40 us with 50 pF and 72 to 81 us with 100 pF, counting the 4 us settle of the conversion (`make pinwait`, benches/pin_wait.sp at ss_cold and ff_hot on 2026-12-25). In read mode (mode 2) the channel given by read_sel is selected and tb_force is closed. Hold atest at VDD, so that the mirror is off and the pin supplies the sense current, and measure that current. The first reading after entering read mode must wait at least 5 us while the mirror's gate line turns off (0.1 % at 4 us at tt); a change of read_sel then needs about 1.5 us. Mode 3 connects the ramp to atest with the ramp released, for reading the mirror's copy at 0.3 V. After any test mode the sequencer keeps sel_t high and ignores start for 1000 cycles, so that the first frame starts with a charged gate line. After power-up, hold rst_n low for at least 20 us after VDD crosses 1.14 V, then wait 1000 cycles with sel_t high before the first start. The PTAT core settles within 4.5 us and gp within 3 mV of VDD - VREF within 14.1 us at the worst corner and ramp (startup bench, see Results), and the sequencer has no count of its own after reset because reset may end before the supply is up.
+In force mode (mode 1) tb_force closes at once. With read_sel 3 no channel is selected, and with read_sel 0 to 2 that channel's sense current adds to the forced current, which is how the trim runs. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF) before asserting start; the result appears in code_f. From a pin resting at 0 V the force-mode current comes within 0.05 % of its final value, one step of the calibration search, 8.4 to 10.1 us after force mode is set with 15 pF, 35 to 40 us with 50 pF and 72 to 81 us with 100 pF, counting the 4 us settle of the conversion (`make pinwait`, benches/pin_wait.sp at ss_cold and ff_hot on 2026-12-25). In read mode (mode 2) the channel given by read_sel is selected and tb_force is closed. Hold atest at VDD, so that the mirror is off and the pin supplies the sense current, and measure that current. The first reading after entering read mode must wait at least 5 us while the mirror's gate line turns off (0.1 % at 4 us at tt); a change of read_sel then needs about 1.5 us. Mode 3 connects the ramp to atest with the ramp released, for reading the mirror's copy at 0.3 V. After any test mode the sequencer keeps sel_t high and ignores start for 1000 cycles, so that the first frame starts with a charged gate line. After power-up, hold rst_n low for at least 20 us after VDD crosses 1.14 V, then wait 1000 cycles with sel_t high before the first start. The PTAT core settles within 4.5 us and gp within 3 mV of VDD - VREF within 14.1 us at the worst corner and ramp (startup bench, see Results), and the sequencer has no count of its own after reset because reset may end before the supply is up.
 
-A start while busy is ignored. A change of mode while a frame runs aborts it: valid stays low, the codes keep the last complete frame, and the 1000-cycle hold-off starts. code_n, code_p, code_t and ovf are written together with valid at the end of the T conversion.
+A start while busy is ignored. A change of mode while a frame runs, or of read_sel during a force-mode conversion, aborts it: valid stays low, the codes keep the last complete frame, and the 1000-cycle hold-off starts. code_n, code_p, code_t and ovf are written together with valid at the end of the T conversion.
 
 ## Model
 
-model/ holds the model of conversion and temperature error. The command bench `model` (model/bench.py) runs block runs of the channel at the corner and mismatch sample that signoff gives it: the temperature channel's sense current from -20 to 100 C, the read-mode pin current, the mirror's copy against the ramp level, the ramp net's capacitance, and the comparator's delay against slope, input charge and noise (model/comparator_runs.py). model/pvtmon_model.py turns them into codes as the sequencer counts them, runs the tester's trim at 27 C, and reads the temperature back through the kit's nominal law. It prints temp_error_c and, in plain runs only, code_t_diff_lsb against a transistor frame of the same netlist. The comparator noise that it prints is an estimate from .noise, because ngspice has no periodic noise analysis.
+model/ holds the model of conversion and temperature error. The command bench `model` (model/bench.py) powers the channel up from 0 V in its own run folder, at the corner and mismatch sample that signoff gives it, and takes every operating point by Newton from that state. Its block runs give the temperature channel's sense current from -20 to 100 C as the mean of the four chop states, the same current at the tester's 1.2 V and 27 C, the mirror's copy against the ramp level, the ramp net's capacitance, the charge that the ramp loses when az falls and the reset switch opens, and the comparator's delay against slope, input charge and noise (model/comparator_runs.py). model/pvtmon_model.py turns them into codes as the sequencer counts them. It runs the tester's trim at 27 C, with the comparator's noise in every conversion, and reads the temperature back through the channel's own law (model/readout_law.json, fitted by model/fit_law.py). It prints temp_error_c, code_t at -20 and 100 C, the trim's residue, and in plain runs code_t_diff_lsb and the unrounded code_t_diff_cycles against a transistor frame of the same netlist. The comparator noise that it prints is an estimate from .noise, because ngspice has no periodic noise analysis.
 
 ## Results
 

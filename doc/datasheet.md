@@ -28,6 +28,7 @@ The analog channel is ip/pvtmon.spice. The sequencer pvtmon_seq (rtl/pvtmon_seq.
 | ramp_rst | input | High holds the ramp at 0 V |
 | az | input | High auto-zeroes the comparator |
 | tb_force, tb_read | input | Test-bus switches |
+| chop0, chop1 | input | Chop state of the PTAT core and its loop op-amp |
 | cmp | output | Comparator output |
 
 | Port of pvtmon_seq | Direction | Function |
@@ -35,9 +36,9 @@ The analog channel is ip/pvtmon.spice. The sequencer pvtmon_seq (rtl/pvtmon_seq.
 | clk, rst_n | input | 100 MHz clock, asynchronous active-low reset |
 | start | input | Starts a frame (mode 0) or a force-mode conversion (mode 1) |
 | mode[1:0] | input | 0 normal, 1 force, 2 read the sense current, 3 read the mirror's copy |
-| read_sel[1:0] | input | Channel on the test pin in modes 2 and 3 (0 N, 1 P, 2 T) |
+| read_sel[1:0] | input | Channel on the test pin in modes 2 and 3 (0 N, 1 P, 2 T), channel added to the forced current in mode 1 (3 none) |
 | cmp | input | From pvtmon, synchronized by two flops |
-| sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read | output | To pvtmon |
+| sel_n, sel_p, sel_t, ramp_rst, az, tb_force, tb_read, chop0, chop1 | output | To pvtmon |
 | code_n, code_p, code_t, code_f | output | Codes, 255 on overflow |
 | valid, busy, ovf[2:0] | output | Frame complete, conversion running, overflow of N, P, T |
 
@@ -59,7 +60,11 @@ The rows below are judged at tt, ss_cold and ff_hot. The block benches were also
 
 C_ramp is 3.0 pF at typical and 2.7 to 3.3 pF over the capacitor corners. The ramp net carries 27 to 31 fF beyond the cap_cmim, mostly the mirror's drain and wiring, and 5.5 fF of comparator input charge during the ramp (model bench, doc/model_records.md). The ramp is released on a falling clock edge, so the count rounds. The sequencer subtracts 2 counts for its synchronizer and the comparator's mean delay of 7 to 13 ns.
 
-The temperature code falls with temperature as R(T) / (NF(T) · T), where R(T) is the kit's nominal rppd law (tc1 170 ppm/K, tc2 0.4 ppm/K²) and NF(T) the npn13G2 emission coefficient (tnf 1.5e-4 /K). Read the temperature through that law after the trim below.
+The temperature current is the PTAT core's VT ln(8) / R1, so the temperature code falls roughly as 1/T. Read the temperature through the channel's own law, a cubic in the ratio x = K / code_t, where K is the trim value found at wafer sort:
+
+    T = a3 x^3 + a2 x^2 + a1 x + a0
+
+The coefficients are in model/readout_law.json, written by model/fit_law.py from the plain model run at tt that the file names. The fit's residue over -20 to 100 C is given there too. The same coefficients serve every die, as the firmware uses them.
 
 ![code against temperature](datasheet/code_t_temperature.png)
 
@@ -70,7 +75,7 @@ code_t against die temperature at the three corners, from the model with the par
 | Interval | Value |
 |---|---|
 | Settle with the channel selected, az and ramp_rst high | 400 cycles (4 us) |
-| az low before the ramp is released | 4 cycles |
+| az low before the ramp is released | 4 to 19 cycles, until a chop period starts |
 | Ramp to the crossing | 65 to 250 cycles |
 | Frame of N, P and T | about 15 to 20 us |
 | Hold-off after any test mode, start ignored and sel_t high | 1000 cycles |
@@ -123,28 +128,31 @@ Crossing-time shift under a 30 mV pp, 25.3 MHz supply square wave against its ph
 
 ngspice has no periodic noise analysis, so the comparator's noise is an estimate from .noise. The model bench takes the noise sampled on the offset store at the end of auto-zero and the noise of the comparison at the trip point, integrated over the comparator's bandwidth. The estimate is 0.42 to 0.70 mV rms input-referred, which is 0.08 to 0.28 LSB rms of crossing-time jitter on the temperature channel (doc/model_records.md).
 
+## Chopping
+
+The PTAT core's four sources, its fold and its loop op-amp's load change places on the chop state, which the sequencer steps through 00, 01, 11 and 10 every 4 cycles, so one chop period lasts 160 ns. The temperature current then carries the mean of the four states, and the threshold mismatch of those devices cancels in it. The sequencer releases every ramp at the start of a chop period, so each conversion integrates whole periods and one final part period. The counter never stops outside reset, and in reset it holds state 00. The temperature current carries a ripple at the chop edges, which the channel bench prints as chop_ripple_t_pct. The ramp integrates it, and the conversion error of the temperature channel is judged against the current averaged over two chop periods.
+
 ## Test modes
 
 | Mode | Controls | Tester |
 |---|---|---|
-| 1, force | tb_force closed, no channel selected, result in code_f | Sinks a current from atest |
+| 1, force | tb_force closed, result in code_f. read_sel 3 selects no channel, read_sel 0 to 2 adds that channel's sense current to the forced one | Sinks a current from atest |
 | 2, read | Channel read_sel selected, tb_force closed, ramp held | Holds atest at VDD and measures the current |
 | 3, read copy | Ramp released, tb_read closed, channel read_sel selected | Holds atest at 0.3 V and measures the mirror's copy |
 
-In read mode the pin reads the sense current itself, 0.08 to 0.43 % above the current that the conversion uses, because isense sits near VDD. The typical excess is 0.189 % at 27 C.
+In read mode the pin reads the sense current itself, 0.08 to 0.43 % above the current that the conversion uses at ss_cold and ff_hot (model runs of run D, before the core was chopped), because isense sits near VDD. The trim below does not use read mode.
 
 ## Calibration at wafer sort
 
-The one-point trim uses no quantized code. At a chuck temperature of 27 C:
+The trim value K is the temperature channel's own unquantized code at 27 C. No quantized code enters it, and neither the ramp capacitance nor the temperature current needs to be known. At a chuck temperature of 27 C and a 1.2 V supply:
 
 1. Hold rst_n low for at least 20 us after VDD crosses 1.14 V, release it, and wait 1000 cycles.
-2. Set mode 1. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF), then assert start and read code_f.
-3. Raise the current in 0.05 % steps, with a conversion at each step, until code_f changes from its first value n. With I_x the first current that gives the new code, take C = (n - 0.5) · I_x / (VREF · f_clk).
-4. Set mode 2 with read_sel = 2, hold atest at VDD, wait 5 us, and measure the pin current I_read. Take I_27 = I_read / 1.00189.
-5. Store K = C · VREF · f_clk / I_27 · NF(27 C) · 300.15 K / R(27 C).
-6. Return to mode 0 and wait 1000 cycles before the first frame.
+2. Set mode 1 with read_sel = 2, so that force mode adds the forced current to the temperature current. Wait at least 1 us for each pF on the pin.
+3. Raise the forced current from zero in steps of 0.25 nA. At each step run 256 conversions and count those whose code_f is below the code that most conversions give at zero forced current, n. The first transition I1 is where that fraction passes 50 %, interpolated between the two steps around it. Go on to the second transition I2, where the fraction below n - 1 passes 50 %. The comparator's noise is 0.1 to 0.3 LSB rms, which is why each step needs its conversions.
+4. Take K from 1/K = 1/(n - 0.5) - (1/(n - 1.5) - 1/(n - 0.5)) · I1 / (I2 - I1). Only the ratio of the tester's currents enters.
+5. Return to mode 0 and wait 1000 cycles before the first frame.
 
-In use, a reading N gives the temperature T that solves R(T) / (NF(T) · T) = N / K with the kit's nominal law. The model runs this trim at every corner and sample. Without the transition search, with the 1/T law, or without the read-mode correction, the error changes as doc/model_records.md lists.
+In use, a reading code_t gives the temperature through the law above with x = K / code_t. The model runs this sequence at every corner and sample at 1.2 V, with its comparator noise estimate in every conversion, and reads at the corner's own supply. It prints the residue of K against the exact unquantized code (trim_residue_counts).
 
 ## Logic
 

@@ -17,3 +17,7 @@ The model therefore leaves pr and pq out of every set of guesses. Newton then co
 At ss_hot and ff_hot_wcs (wcs passives at 100 C) Newton still fails on every DC run, and source stepping finds each point in 6 to 8 s, so their block runs take 104 and 120 s. At ss_hot Newton fails from the power-up state, from it rounded to 10 mV, without any one block's guesses, with no guesses at all, with itl1 = 3000 and with reltol = 1e-3. These corners are not run in CI, so the cost was left there.
 
 Each check was a probe deck of the run folders of `signoff sim benches/outside.toml model --corner ss_27,ff_27,sf_27,fs_27 --samples 0 -j 2` at commit 49968da and of `--corner fs_27,ff_hot` with the multiple starts of commit 3b4d382 but pr and pq still in, and of the ss_hot run recorded in doc/model_records.md, run alone with `ngspice -b`. The figures of every corner are in doc/model_records.md.
+
+## Chop states of the chopped core
+
+Once the PTAT core chopped, the sense sweep of state 11 at tt had run for five minutes without ending, where each sweep of states 00 and 01 took two to four seconds (`signoff sim signoff/pvtmon.toml model --corner tt,ss_cold --samples 0 -j 2`, commit 167bb98). Every chop state puts each core source on a different cascode, so the source drains and the switch nodes sit elsewhere than in the state-00 power-up, and Newton found each point only by stepping. The model now powers the channel up once for each start temperature and chop state it needs, with the chop lines on the digital supply or ground, and keeps the set of guesses that served for each pair. The block runs at tt then took about 80 s in all.
