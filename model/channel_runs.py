@@ -24,6 +24,11 @@ CAP_FREQUENCY = 1e6
 SUPPLY_RAMP = 1e-6
 POWERUP_TIME = 20e-6
 POWERUP_STEP = 100e-9
+
+# Power-ups tried in turn: supply ramp, run length and largest time step. At ss_cold one
+# mismatch sample stopped with a timestep too small in Q1 at 0.36 us of the first.
+POWERUP_TRIES = ((SUPPLY_RAMP, POWERUP_TIME, POWERUP_STEP), (SUPPLY_RAMP, POWERUP_TIME, 10e-9),
+                 (5e-6, 25e-6, 10e-9))
 MIN_NODES = 50
 
 # Static chop states (chop1, chop0) in the order of the Gray counter
@@ -136,33 +141,45 @@ class ChannelRuns:
         self.good = {}
         self.chop_spread = None
 
-    def powerup(self, temp, chop=(0, 0)):
+    def powerup(self, temp, chop=(0, 0), supply=None):
         """Power the channel up from 0 V at one temperature in the settle state and a static chop
-        state, and return its final state as guesses, exact and rounded to 10 mV. Each temperature
-        and chop state is run once, since the sources' drains sit elsewhere in each chop state."""
-        if (temp, chop) in self.powerups:
-            return self.powerups[(temp, chop)]
-        name = f"powerup_{round(temp * 10)}" + ("" if chop == (0, 0) else f"_{chop[0]}{chop[1]}")
+        state, at the corner's supply or another, and return its final state as guesses, exact and
+        rounded to 10 mV. Each case is run once, since the sources' drains sit elsewhere in each
+        chop state."""
+        key = (temp, chop, supply)
+        if key in self.powerups:
+            return self.powerups[key]
+        name = (f"powerup_{round(temp * 10)}" + ("" if chop == (0, 0) else f"_{chop[0]}{chop[1]}")
+                + ("" if supply is None else f"_{round(supply * 1000)}mv"))
         print(f"model: power-up at {temp:g} C for the operating-point guesses", flush=True)
-        analysis = (f"option temp={temp:g}\n"
-                    f"tran {POWERUP_STEP:g} {POWERUP_TIME:g} uic\n"
-                    f"wrnodev {name}.ic")
-        deck = (DECKS / "channel_powerup.sp").read_text().format(
-            header=self.header, netlist=self.netlist, replica=self.replica, root=ROOT,
-            ramp_time=f"{SUPPLY_RAMP:g}", analysis=analysis,
-            chop0="vddd" if chop[1] else "0", chop1="vddd" if chop[0] else "0")
-        run(self.run_dir, name, deck)
+        failures = []
+        for ramp, length, step in POWERUP_TRIES:
+            analysis = (f"option temp={temp:g}\n"
+                        f"tran {POWERUP_STEP:g} {length:g} 0 {step:g} uic\n"
+                        f"wrnodev {name}.ic")
+            deck = (DECKS / "channel_powerup.sp").read_text().format(
+                header=self.header, netlist=self.netlist, replica=self.replica, root=ROOT,
+                ramp_time=f"{ramp:g}", analysis=analysis,
+                chop0="vddd" if chop[1] else "0", chop1="vddd" if chop[0] else "0",
+                supply="" if supply is None else f".param vdd={supply:g}")
+            try:
+                run(self.run_dir, name, deck)
+                break
+            except BlockRunError as error:
+                failures.append(str(error))
+        else:
+            raise BlockRunError("; ".join(failures))
         state = read_state(self.run_dir / f"{name}.ic")
-        self.powerups[(temp, chop)] = [write_guesses(self.run_dir / f"{name}.nodeset", state),
-                                       write_guesses(self.run_dir / f"{name}_rounded.nodeset", state, digits=2)]
-        return self.powerups[(temp, chop)]
+        self.powerups[key] = [write_guesses(self.run_dir / f"{name}.nodeset", state),
+                              write_guesses(self.run_dir / f"{name}_rounded.nodeset", state, digits=2)]
+        return self.powerups[key]
 
     def deck(self, state, analysis, guesses=None, **overrides):
         values = {key: value.format(vdd=self.vdd) for key, value in dict(STATES[state], **overrides).items()}
         return self.template.format(header=self.header, netlist=self.netlist, replica=self.replica,
                                     root=ROOT, guesses=guesses or self.guesses[0], analysis=analysis, **values)
 
-    def run(self, name, state, analysis, start=None, probe=None, **overrides):
+    def run(self, name, state, analysis, start=None, probe=None, supply=None, **overrides):
         """Run one analysis, trying each set of guesses in turn until Newton converges without the
         transient fallback. Guesses only steer Newton; a run that needs the fallback still fails.
 
@@ -172,9 +189,11 @@ class ChannelRuns:
         goes on through the fallback at every point (a minute or two), the probe fails in seconds."""
         start = self.temp if start is None else start
         chop = tuple(int(overrides.get(key, "0") != "0") for key in ("chop1_v", "chop0_v"))
-        good = self.good.get((start, chop))
-        later = self.guesses if chop == (0, 0) else []
-        candidates = list(dict.fromkeys(([good] if good else []) + self.powerup(start, chop) + later))
+        if supply is not None:
+            overrides["extra"] = f".param vdd={supply:g}"
+        good = self.good.get((start, chop, supply))
+        later = self.guesses if chop == (0, 0) and supply is None else []
+        candidates = list(dict.fromkeys(([good] if good else []) + self.powerup(start, chop, supply) + later))
         failures = []
         for guesses in candidates:
             try:
@@ -186,7 +205,7 @@ class ChannelRuns:
                     raise
                 failures.append(guesses.name)
                 continue
-            self.good[(start, chop)] = guesses
+            self.good[(start, chop, supply)] = guesses
             self.prefer(start)
             return log
         raise BlockRunError(f"{name}: no operating point by Newton from {', '.join(failures)}")
@@ -263,7 +282,7 @@ class ChannelRuns:
             analysis = (f"option temp={temp:g}\nop\n"
                         f"let isense = {STEER}\n"
                         f"echo \"trim_sense = $&isense\"")
-            log = self.run(f"trim_{chop1}{chop0}", "settle", analysis, start=temp, extra=f".param vdd={vdd:g}",
+            log = self.run(f"trim_{chop1}{chop0}", "settle", analysis, start=temp, supply=vdd,
                            chop0_v=chop_level(chop0), chop1_v=chop_level(chop1))
             currents += read_echo(log, "trim_sense", 1)
         return float(np.mean(currents))

@@ -33,6 +33,7 @@ RUNS = [
 COLUMNS = [
     ("psrr", "sens_max", "supply_sensitivity"),
     ("stability", "pm_min_deg", "phase_margin"),
+    ("stability", "gm_min_db", "gain_margin"),
     ("startup", "t_start_us", "startup"),
     ("testmode", "err_pct", "test_mode"),
     ("mirror_copy", "err_max_pct", "copy_error"),
@@ -59,7 +60,7 @@ def figures(bench, corner):
 def bounds():
     """Return the lower and upper bound of each row, read from the configurations."""
     rows = {}
-    for path in ("signoff/pvtmon.limits.toml", "signoff/mirror.toml", "signoff/replica_core.toml"):
+    for path in ("signoff/pvtmon.limits.toml", "signoff/pvtmon.toml", "signoff/mirror.toml", "signoff/replica_core.toml"):
         for spec in tomllib.loads((ROOT / path).read_text()).get("spec", []):
             if not spec.get("stretch"):
                 rows[spec["name"]] = (spec.get("min"), spec.get("max"))

@@ -277,6 +277,6 @@ def test_decks_take_chop_levels_and_guesses(tmp_path):
 
     powerup = (ROOT / "model" / "decks" / "channel_powerup.sp").read_text().format(
         header="h", netlist="n", replica="r", root=ROOT, ramp_time="1e-06", analysis="tran 1n 1u uic",
-        chop0="vddd", chop1="0")
+        chop0="vddd", chop1="0", supply=".param vdd=1.2")
     assert "pwl(0 0 1e-06 {vdd})" in powerup and "tran 1n 1u uic" in powerup
     assert "Rchop0 vddd chop0 50" in powerup and "Rchop1 0 chop1 50" in powerup

@@ -3,6 +3,7 @@ Model block runs, channel power-up
 .include "{netlist}"
 .include "{replica}"
 .include "{root}/ip/pvtmon.spice"
+{supply}
 
 .options method=gear reltol=1e-4
 

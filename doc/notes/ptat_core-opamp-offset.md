@@ -91,3 +91,7 @@ Attempts 8 to 17 were run with a scratch configuration like the one above, and a
     signoff sim CONFIG startup --corner CORNER --samples 0 --at tramp=1e-6,1e-5,1e-4,1e-3 -j 1
     signoff sim CONFIG stability --corner CORNER --samples 0
     signoff sim CONFIG ptat_mismatch --corner tt --samples 30 -j 1
+
+## Load exchanged on the chop state
+
+The offset row is now met. The load devices trade places on chop0, so their mismatch cancels in the mean of the chop states, and the pair's own mismatch is what remains (doc/notes/opamp_ptat-load-chop-bias-floor.md). Over 30 samples at tt the mean of the four chop states has an offset of -0.018 mV mean and 0.096 mV sigma, -0.31 mV at 3 sigma about the mean against 0.45 mV, and ratio_sink has a sigma of 0.000514 (`make ptatmm`, working tree at 5c63dc1 with the mismatch bench's 10 ns transient step, all 30 samples converged).
