@@ -4,7 +4,7 @@ SHELL := /bin/bash
 BUILD := build
 CONFIG := signoff/pvtmon.toml
 
-.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator ptatmm forcenormal flow model datasheet clean
+.PHONY: all rtl layout rules sim test sweep nodeset cmpdelay rampload margins settle crossings pinwait comparator ptatmm ptatchop forcechannel forcenormal flow model lawfit datasheet clean
 
 all: rtl layout
 
@@ -61,9 +61,17 @@ crossings: rtl
 comparator:
 	signoff sim benches/outside.toml cmpripple cmpaz cmpdelay --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(BUILD)/comparator
 
-# PTAT loop offset and temperature ratio over 30 mismatch samples at tt
+# PTAT loop offset and temperature ratio over 30 mismatch samples at tt, mean of the chop states
 ptatmm:
 	signoff sim benches/outside.toml ptat_mismatch --corner tt --samples 30 -j 4 --out $(BUILD)/ptatmm
+
+# PTAT core with the chop lines running against its static chop states at tt
+ptatchop:
+	signoff sim benches/outside.toml ptat_chop --corner tt --samples 0 --out $(BUILD)/ptatchop
+
+# Force mode with the temperature channel selected, as the trim runs it, at tt
+forcechannel: rtl
+	signoff sim benches/outside.toml force_channel --corner tt --samples 0 -j 2 --out $(BUILD)/forcechannel
 
 # Force-mode settling from a test pin at 0 V, at ss_cold and ff_hot
 pinwait:
@@ -73,9 +81,14 @@ pinwait:
 forcenormal: rtl
 	signoff sim benches/outside.toml force_then_normal --corner tt --samples 0 --out $(BUILD)/forcenormal
 
-# Model records at the three corners, doc/model_records.md and its pictures
+# Model records at the three corners and at the other corners, doc/model_records.md and its pictures
 model: rtl
 	python3 model/records.py
+
+# Readout law from a plain model run at tt, into model/readout_law.json
+lawfit: rtl
+	signoff sim signoff/pvtmon.toml model --corner tt --samples 0 --out $(BUILD)/lawfit
+	python3 model/fit_law.py $(BUILD)/lawfit/spec/model/tt/model_parameters.json --run "commit $$(git rev-parse --short HEAD) (make lawfit)"
 
 # Datasheet curves from the benches, in doc/datasheet/
 datasheet: rtl

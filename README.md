@@ -75,48 +75,7 @@ model/ holds the model of conversion and temperature error. The command bench `m
 
 The datasheet for integrators is doc/datasheet.md.
 
-Run A is `signoff run signoff/pvtmon.toml` in the working tree at commit 0791c55 on 2026-12-25. The mirror and the replica core are simulated from their Magic extraction in every bench; the other blocks are schematic netlists with junction areas and estimated wire loads. The CI run of commit 5592a15 on a clean clone (.ci/run, 15 min wall time on 8 cores) repeated every row and agrees with these figures to the digits shown. Rows not met yet stand in signoff/pending.
-
-| Row (limit) | Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function_tt (3 %) | channel.err_max_pct | 1.02 % | | |
-| conversion_error (3 %) | channel.err_max_pct | 1.02 % | 1.02 % | 0.36 % |
-| conversion_error_mismatch (3 %, 3 sigma of 8) | channel.err_max_pct | 2.13 % | | |
-| supply_current (140 uA) | channel.idd_ua | 57.2 uA | 38.9 uA (not judged) | 86.6 uA (not judged) |
-| supply_sensitivity (0.02) | psrr.sens_max, ramp net held at 0.1 to 0.6 V | 0.0111 | 0.0123 | 0.0075 |
-| supply_ripple (0.5 %) | ripple.shift_max_pct, worst of 16 phases, channels 1 / 2 / 3 | 0.12 / 0.15 / 0.14 % | 0.29 / 0.49 / 0.27 % | 0.06 / 0.06 / 0.05 % |
-| supply_ripple_stretch (0.2 %) | same | met | missed, 0.49 % | met |
-| test_mode (3 %) | testmode.err_pct | 0.97 % | 0.90 % | 1.04 % |
-| startup (5 us, ramps 1 us to 1 ms) | startup.t_start_us, worst ramp (1 us) | 4.01 us | 4.49 us | 2.96 us (10 us ramp) |
-| phase_margin (55 deg) | stability.pm_min_deg, three loops | 74.5 deg | 70.7 deg | 65.1 deg |
-| logic_reset (0) | logic.reset_unknowns | 0 | | |
-| logic_bench (0) | logic.failures, 23 cases against the channel model | 0 | | |
-| temperature_error (3 K, 3 sigma of 12 samples) | model.temp_error_c | 3.95 K, not met | 2 samples of 12 overflow at -20 C, not met | 3.2 K over 9 samples, not met |
-| model_agreement (1 LSB) | model.code_t_diff_lsb | 1 (167 against 168) | 1 | 1 |
-| flow_setup_slack, flow_hold_slack (0 ns) | flow, slow and fast libraries, 5 % derate | 1.466 ns, 0.137 ns | | |
-| flow_route (0) | flow.route_violations | 0 | | |
-
-The fold mirror of the PTAT core was resized after run A (doc/notes/ptat_core-fold-mismatch-temperature.md). Run B is the CI run of commit 20fcffb on a clean clone (.ci/run, 27 min 37 s on 8 cores). It repeated every transistor row, with the conversion error at 1.02, 1.02 and 1.10 % at tt, ss_cold and ff_hot, 1.70 % over the 8 mismatch samples, and the other rows as in run A to the digits shown. The logic, flow and model_agreement rows above come from run B. Run B measured no temperature_error figure, since 3 of its 36 sample runs lost Newton at ff_hot, so that row's figures come from the runs recorded in doc/notes/model-temperature-error.md. doc/datasheet.md lists run B in full.
-
-Run C is the CI run of commit 3d539c5 on a clean clone (.ci/run, green, 40 min 10 s on 8 cores), after the start-up change of the PTAT core (doc/notes/ptat_core-startup-cold-high-supply.md). It gives start-up times of 3.55, 4.44 and 1.72 us at tt, ss_cold and ff_hot on the 1 us ramp (1.59, 3.77 and 2.98 us on the 10 us ramp), and PTAT loop phase margins of 70.8, 70.7 and 59.8 degrees. The conversion error is 1.02, 1.02 and 1.10 %, and 1.55 % over the 8 mismatch samples, which are new draws because the core has more devices. The supply current is 57.0 uA, and the other transistor, model, logic and flow rows read as in run B to within one unit of the last digit shown. signoff/pvtmon.toml ends SIGNOFF OPEN with temperature_error its only open row, and all four planted faults are caught. The run took longer than the 30-minute aim, for two reasons. The model run of ss_cold sample 7 spent signoff's whole 20-minute limit in its mirror-copy sweeps, and the fault runs took 12 minutes. The channel bench at tt sample 2 reached its operating point only through the transient fallback (doc/notes/channel-sample-operating-point.md), and that stays in signoff/pending.
-
-Run D is the CI run of commit 9870e2f on a clean clone (.ci/run, green, 23 min 15 s on 8 cores). The channel bench now starts each frame from power-up, with the supplies ramped over 1 us and rst_n held low for 20 us, so no bench needs the transient fallback (doc/notes/channel-sample-operating-point.md). The clock reaches the sequencer's bridge with no load capacitor, which makes each transistor frame 2.4 times faster, and the sequencer wrapper runs on a 10 ps grid so that ngspice may step back by a few ps (doc/notes/ci-run-time.md, doc/notes/cosim-time-reversal.md). The model tries first the guesses that served its last run, so the ss_cold sample 7 run that stopped run C ends in 35 s. Every transistor row reads as in run C to the digits shown, and so do the model_agreement, logic and flow rows. The spec check took 987 s and the fault check 381 s. All 36 model sample runs gave a figure, and temperature_error reads 3.84, 11.80 and 3.05 K (mean + 3 sigma of 12) at tt, ss_cold and ff_hot against 3 K, so signoff/pvtmon.toml ends SIGNOFF OPEN with that row its only open one. All four planted faults are caught.
-
-`signoff run --release` was tried on 2026-12-26 on the clean clone of run D (commit 9870e2f). signoff/mirror.toml and signoff/replica_core.toml end SIGNOFF PASS under it. signoff/pvtmon.toml ends SIGNOFF FAIL: its three planted faults are caught (the layout fault is in signoff/mirror.toml, whose release run catches it too) and 15 of its 16 row items pass, but temperature_error reads 11.80 K at ss_cold (mean + 3 sigma of 12 samples, with 3.84 and 3.05 K at tt and ff_hot) against 3 K. That row stands in signoff/pending with three recorded attempts, so no release is signed off.
-
-The flow reports 772 uW for the sequencer at 100 MHz with the typical library and 10 % input activity (run B), about 640 uA from a 1.2 V supply, beside the 57.2 uA that the analog channel draws at tt.
-
-Codes of one frame in run A, against the count expected from the sense current at the end of each settle and the corner's ramp capacitance:
-
-| Corner | C_ramp | N: current, code, expected | P: current, code, expected | T: current, code, expected |
-|---|---|---|---|---|
-| tt | 3.004 pF | 1.469 uA, 123, 122.7 | 1.465 uA, 124, 123.0 | 1.084 uA, 168, 166.3 |
-| ss_cold | 3.303 pF | 1.339 uA, 149, 148.0 | 0.927 uA, 216, 213.8 | 0.831 uA, 241, 238.6 |
-| ff_hot | 2.705 pF | 1.468 uA, 111, 110.6 | 2.198 uA, 74, 73.8 | 1.494 uA, 109, 108.7 |
-
-On the 1 us supply ramp gp comes within 3 mV of VDD - VREF 11.3 us (tt), 13.3 us (ss_cold) and 10.7 us (ff_hot) after VDD crosses 1.14 V, and 14.1 us at ss_cold on the 10 us ramp (startup bench in run A), which sets the 20 us reset wait above.
-
-The PTAT loop op-amp offset, which the one-point trim cannot remove, is 0.185 mV sigma with a mean of -0.15 mV over 30 mismatch samples at tt (`make ptatmm`), 0.56 mV 3 sigma against the project's own 0.45 mV, and stands in signoff/pending. The same run gives the core's I(100 C)/I(27 C) ratio as 1.2407 with a sigma of 0.0019.
+RESULTS_PLACEHOLDER
 
 The drawn blocks have configurations of their own, each of kind analog: `signoff run signoff/mirror.toml` and `signoff run signoff/replica_core.toml` check DRC with the kit's KLayout deck, LVS with netgen, and one row on the extracted block at tt, ss_cold and ff_hot. The mirror copies within 0.123 to 0.198 % over 0 to 0.6 V at 0.8 and 2.5 uA (limit 0.3 %), and the replica currents stay within 0.93 to 2.21 uA (window 0.8 to 2.5 uA), in the same CI run. `make rules` measures the LU.b tie distance and the wide-line spacing on both layouts with layout/rules.py.
 

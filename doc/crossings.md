@@ -7,20 +7,21 @@ through ngspice's transient fallback, whose figure is not to be trusted. Start-u
 1 us supply ramp. The replica column
 gives the lower and upper of its two currents.
 
-| Corner | Crossing | psrr sens_max | stability pm_min_deg | startup t_start_us | testmode err_pct | mirror_copy err_max_pct | replica_core i_replica_ua | cmpdelay delay_fast_ns | cmpdelay offset_mv |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_high | ss, 1.32 V, -20 C, passives wcs | 0.01099 | 71.26 | 4.41 | 0.9044 | 0.2434 | 0.9285 to 1.341 | 6.406 | 0.1707 |
-| ff_hot_low | ff, 1.14 V, 100 C, passives bcs | **0.02933** | 59.57 | 3.088 | 1.036 | 0.1433 | 1.466 to 2.203 | 7.247 | 0.6841 |
-| ss_hot | ss, 1.14 V, 100 C, passives wcs | **0.02271** | 75.52 | 4.026 | 0.8602 | 0.08313 | 1.039 to 1.154 | 8.91 | 0.2692 |
-| ff_cold | ff, 1.32 V, -20 C, passives bcs | 0.01327 | 66.5 | 2.915 | 1.08 | 0.191 | 2.054 to 2.081 | 5.292 | 0.3834 |
-| ss_cold_bcs | ss, 1.14 V, -20 C, passives bcs | 0.01088 | 63.92 | 3.237 | 1.08 | 0.1367 | 0.9271 to 1.339 | 9.603 | 0.0106 |
-| ff_hot_wcs | ff, 1.32 V, 100 C, passives wcs | 0.00756 | 74.23 | 2.927 | 0.8602 | 0.1169 | 1.467 to 2.206 | 6.613 | 1.367 |
+| Corner | Crossing | psrr sens_max | stability pm_min_deg | stability gm_min_db | startup t_start_us | testmode err_pct | mirror_copy err_max_pct | replica_core i_replica_ua | cmpdelay delay_fast_ns | cmpdelay offset_mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | ss, 1.32 V, -20 C, passives wcs | 0.01087 | 70.67 | 10.06 | 2.479 | 0.9044 | 0.2434 | 0.9285 to 1.341 | 6.406 | 0.1707 |
+| ff_hot_low | ff, 1.14 V, 100 C, passives bcs | none | none | none | 4.487 | none | 0.1433 | 1.466 to 2.203 | 7.247 | 0.6841 |
+| ss_hot | ss, 1.14 V, 100 C, passives wcs | none | none | none | **6.069** | none | 0.08313 | 1.039 to 1.154 | 8.91 | 0.2692 |
+| ff_cold | ff, 1.32 V, -20 C, passives bcs | none | none | none | **5.025** | none | 0.191 | 2.054 to 2.081 | 5.292 | 0.3834 |
+| ss_cold_bcs | ss, 1.14 V, -20 C, passives bcs | 0.01027 | 68.29 | 13.41 | 2.87 | 1.08 | 0.1367 | 0.9271 to 1.339 | 9.603 | 0.0106 |
+| ff_hot_wcs | ff, 1.32 V, 100 C, passives wcs | none | none | none | **5.399** | none | 0.1169 | 1.467 to 2.206 | 6.613 | 1.367 |
 
 Row verdicts of the same run:
 
 | Row | Limit | Status |
 |---|---|---|
-| Mirror output (VDD/I) dI/dVDD at DC, worst channel | at most 0.02 | missed on the schematic |
-| Code with 1 uA forced through the test pin, against the count expected from the corner's capacitance | at least -3, at most 3 | met on the schematic |
-| Phase margin of every op-amp loop, in its circuit | at least 55 | met on the schematic |
-| PTAT core settled after the supply crosses 1.14 V, supply ramps of 1 us to 1 ms | at most 5 | met on the schematic |
+| Mirror output (VDD/I) dI/dVDD at DC, worst channel | at most 0.02 | not measured |
+| Code with 1 uA forced through the test pin, against the count expected from the corner's capacitance | at least -3, at most 3 | not measured |
+| Phase margin of every op-amp loop, in its circuit | at least 55 | not measured |
+| Gain margin of every feedback loop, in its circuit: PTAT loop, gatebias loop and PTAT sink regulator | at least 10 | not measured |
+| PTAT core settled after the supply crosses 1.14 V, supply ramps of 1 us to 1 ms | at most 5 | missed on the schematic |
