@@ -52,7 +52,7 @@ The analog channel is ip/pvtmon.spice. The sequencer pvtmon_seq (rtl/pvtmon_seq.
 | Clock | 100 MHz |
 | Sense currents | 0.8 to 2.5 uA |
 
-The rows below are judged at tt, ss_cold and ff_hot. The block benches were also run at six crossings of process, supply, temperature and passives (doc/crossings.md, `make crossings`, with the mirror and replica core extracted). They meet every row there except one. The P channel's supply sensitivity at 1.14 V and 100 C is 0.0227 (ss) and 0.0293 (ff), against 0.02.
+The rows below are judged at tt, ss_cold and ff_hot. The block benches were also run at six crossings of process, supply, temperature and passives before the PTAT core was chopped (doc/crossings.md). There the P channel's supply sensitivity at 1.14 V and 100 C was 0.0227 (ss) and 0.0293 (ff), against 0.02. With the chopped core, the PTAT start-up on a 1 us ramp takes 6.07 us at ss, 1.14 V, 100 C, 5.40 us at ff, 1.32 V, 100 C with wcs passives and 5.03 us at ff, 1.32 V, -20 C, against 5 us. The crossings have not been run again on the final circuit.
 
 ## Conversion law
 
@@ -64,11 +64,18 @@ The temperature current is the PTAT core's VT ln(8) / R1, so the temperature cod
 
     T = a3 x^3 + a2 x^2 + a1 x + a0
 
-The coefficients are in model/readout_law.json, written by model/fit_law.py from the plain model run at tt that the file names. The fit's residue over -20 to 100 C is given there too. The same coefficients serve every die, as the firmware uses them.
+| Coefficient | Value (C) |
+|---|---|
+| a3 | 3.0327 |
+| a2 | 0.3202 |
+| a1 | 289.594 |
+| a0 | -265.939 |
+
+The coefficients come from model/readout_law.json, written by model/fit_law.py from the plain model run at tt of commit 02b68fb, whose circuit is the one of run E. The fit leaves 21 mK at worst over -20 to 100 C. The same coefficients serve every die, as the firmware uses them.
 
 ![code against temperature](datasheet/code_t_temperature.png)
 
-code_t against die temperature at the three corners, from the model with the parameters of its plain runs (`make model`, doc/model_records.md).
+code_t against die temperature at the three corners, from the model with the parameters of its plain runs of 2026-12-25 (`make model`, doc/model_records.md), before the core was chopped. Run E's codes at -20 and 100 C are 196 and 133 at tt, 236 and 160 at ss_cold, and 159 and 108 at ff_hot.
 
 ## Timing
 
@@ -80,41 +87,42 @@ code_t against die temperature at the three corners, from the model with the par
 | Frame of N, P and T | about 15 to 20 us |
 | Hold-off after any test mode, start ignored and sel_t high | 1000 cycles |
 | rst_n low after VDD crosses 1.14 V | at least 20 us |
-| PTAT core settled after VDD crosses 1.14 V | 4.5 us at the worst corner |
+| PTAT core settled after VDD crosses 1.14 V | 4.6 us at the worst corner and ramp |
 
 A frame starts on start in mode 0 and ends with valid high. code_n, code_p, code_t and ovf are written together with valid when the T conversion ends, so the codes always come from one complete frame. A start while busy is ignored. A change of mode while busy aborts the frame: valid stays low, the codes keep the last complete frame, and the 1000-cycle hold-off starts.
 
 ![start-up](datasheet/startup.png)
 
-PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, `make datasheet`). The curves were drawn after the start-up keeper was split and XCA enlarged (doc/notes/ptat_core-startup-cold-high-supply.md). On the 1 us ramp the core settles 3.55, 4.44 and 1.72 us after the crossing at tt, ss_cold and ff_hot, and gp comes within 3 mV of VDD - VREF after 10.6, 12.3 and 10.3 us.
+PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, `make datasheet`). The curves were drawn before the core was chopped and have not been redrawn. In run E the core settles 3.36, 3.10 and 4.12 us after the crossing on the 1 us ramp at tt, ss_cold and ff_hot, and 4.58 us at tt on the 10 us ramp, and gp comes within 3 mV of VDD - VREF after 11.1, 11.9 and 11.0 us.
 
 ## Performance
 
-Figures from run D, the CI run (.ci/run) of commit 9870e2f on a clean clone on 2026-12-26. In that run the channel bench starts each frame from power-up (supplies ramped over 1 us, rst_n low for 20 us), as a die does, and reads the same codes as the start from an operating point did in run C. The mirror and the replica core are simulated from their Magic extraction in every transistor run, in a channel of schematic blocks with junction areas and estimated wire loads.
+Figures from run E, the CI run (.ci/run) of commit c9b49ad on a clean clone on 2026-12-26. Every frame starts from power-up, as a die does. The mirror and the replica core are simulated from their Magic extraction in every transistor run, in a channel of schematic blocks with junction areas and estimated wire loads.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Conversion error (3 %) | 1.02 % | 1.02 % | 1.10 % | transistors |
-| Conversion error over 8 mismatch samples (3 %, 3 sigma) | 1.55 % | | | transistors |
-| Supply current while converting (140 uA at tt) | 57.0 uA | | | transistors |
-| Supply sensitivity (0.02) | 0.0111 | 0.0123 | 0.0075 | transistors |
-| Ripple shift, worst channel (0.5 %) | 0.15 % | 0.49 % | 0.06 % | transistors |
+| Conversion error (3 %) | 0.93 % | 1.06 % | 0.89 % | transistors |
+| Conversion error over 8 mismatch samples (3 %, 3 sigma) | 1.66 % | | | transistors |
+| Supply current while converting (140 uA at tt) | 60.6 uA | | | transistors |
+| Supply sensitivity (0.02) | 0.0109 | 0.0120 | 0.0077 | transistors |
+| Ripple shift, worst channel (0.5 %) | 0.25 % | 0.48 % | 0.19 % | transistors |
 | Test-mode code at 1 uA (3 %) | 0.97 % | 0.90 % | 1.04 % | transistors |
-| Start-up, worst supply ramp (5 us) | 3.55 us | 4.44 us | 2.98 us | transistors |
-| Phase margin (55 deg) | 70.8 deg | 70.7 deg | 59.8 deg | transistors |
-| Temperature error after trim, plain run (3 K) | 2.72 K | 2.85 K | 2.31 K | model |
-| Temperature error after trim, 12 samples (3 K, mean + 3 sigma) | 3.84 K, not met | 11.8 K, not met | 3.05 K, not met | model |
-| Model against transistors, code_t (1 LSB) | 1 (167, 168) | 1 (240, 241) | 1 (109, 110) | model and transistors |
+| Start-up, worst supply ramp (5 us) | 4.58 us | 3.10 us | 4.12 us | transistors |
+| Phase margin, every loop (55 deg) | 73.6 deg | 70.1 deg | 77.8 deg | transistors |
+| Gain margin, every loop (10 dB) | 12.5 dB | 12.5 dB | 12.4 dB | transistors |
+| Temperature error after trim, 12 samples (3 K, mean + 3 sigma) | 2.05 K | 2.27 K | 2.56 K | model |
+| Temperature error after trim, plain run | 1.42 K | 1.28 K | 1.79 K | model |
+| Model against transistors, code_t (1 LSB) | 0 (165, -0.07 cycles) | 0 (236, +0.02 cycles) | 0 (108, -0.15 cycles) | model and transistors |
 
-The temperature row is not met. In run D all 36 sample runs of the model gave a figure. The worst error of a sample is 1.4 to 2.9 K at tt and 1.8 to 2.6 K at ff_hot, but the spread over 12 samples puts mean + 3 sigma at 3.84 and 3.05 K. At ss_cold two samples read 10.7 and 7.8 K, because their temperature current leaves the 0.8 uA window at -20 C (0.750 and 0.754 uA), and the other ten read 1.5 to 3.1 K. The worst error of each sample holds half a count of the 8-bit reading (1.4 K at 100 C at tt, 1.7 K at ff_hot) and about 0.6 K from the readout law, and the mismatch spread of the PTAT core adds 0.45 to 0.7 K sigma. doc/notes/model-temperature-error.md has the attempts.
+The worst error of a sample is the reading's half count (1.4 K at 100 C at tt and 1.7 K at ff_hot) plus what the PTAT path's mismatch and the trim leave. The 2 K stretch row is out of reach for the 8-bit code at ff_hot.
 
 ![temperature error](datasheet/temperature_error.png)
 
-Temperature error after the trim at 27 C against die temperature, plain model runs at the three corners (`make model`). The sawtooth is the reading's quantization.
+Temperature error after the trim at 27 C against die temperature, plain model runs of 2026-12-25 at the three corners, before the core was chopped and read through the kit's law of that time. The sawtooth is the reading's quantization. The figures of run E are in the table above.
 
 ![code against current](datasheet/code_current.png)
 
-Code against C_ramp · VREF · f_clk / I over the 0.8 to 2.5 uA window at each corner's own temperature, from the model (`make model`). The offset of about 1 % is the ramp net's charge beyond the cap_cmim. The model leaves out the reset switch's charge at release, so it counts 0.3 to 0.6 cycles short of the transistors and its code_t sits one count below theirs at every corner.
+Code against C_ramp · VREF · f_clk / I over the 0.8 to 2.5 uA window at each corner's own temperature, from the model's plain runs of 2026-12-25. The offset of about 1 % is the ramp net's charge beyond the cap_cmim.
 
 ![mirror copy error](datasheet/mirror_copy.png)
 
@@ -122,7 +130,7 @@ Copy error of the extracted mirror against its output voltage at 0.8 and 2.5 uA 
 
 ![ripple phase](datasheet/ripple_phase.png)
 
-Crossing-time shift under a 30 mV pp, 25.3 MHz supply square wave against its phase at the release, each channel at the three corners (`make datasheet`, ripple bench). Run before the fold mirror was resized.
+Crossing-time shift under a 30 mV pp, 25.3 MHz supply square wave against its phase at the release, each channel at the three corners (`make datasheet`, ripple bench). Run before the fold mirror was resized and before the core was chopped, so it has not been redrawn.
 
 ## Comparator noise
 
