@@ -21,3 +21,7 @@ Each check was a probe deck of the run folders of `signoff sim benches/outside.t
 ## Chop states of the chopped core
 
 Once the PTAT core chopped, the sense sweep of state 11 at tt had run for five minutes without ending, where each sweep of states 00 and 01 took two to four seconds (`signoff sim signoff/pvtmon.toml model --corner tt,ss_cold --samples 0 -j 2`, commit 167bb98). Every chop state puts each core source on a different cascode, so the source drains and the switch nodes sit elsewhere than in the state-00 power-up, and Newton found each point only by stepping. The model now powers the channel up once for each start temperature and chop state it needs, with the chop lines on the digital supply or ground, and keeps the set of guesses that served for each pair. The block runs at tt then took about 80 s in all.
+
+## Power-up and trim failures over mismatch
+
+Over 12 samples at ss_cold and ff_hot (`signoff sim signoff/pvtmon.toml model --corner tt,ss_cold,ff_hot --samples 12 -j 7`, working tree at 5c63dc1) two kinds of run gave no figure. At ss_cold, sample 8's power-up stopped with a timestep too small in Q1 at 0.36 us, while the supply was still ramping. At ff_hot, samples 1, 4, 7 and 11 found no operating point for the trim current at 1.2 V, because their guesses came from a power-up at the corner's 1.32 V. The power-up now tries a 10 ns largest step and then a 5 us supply ramp before it fails, and the trim runs take their guesses from a power-up at the tester's supply. All 36 sample runs of run E gave a figure.
