@@ -16,7 +16,9 @@ EmergePVTMonitor channel, one frame of N, P and T conversions
 .csparam vref_v={vref_v}
 .csparam fclk={fclk}
 
-.options method=gear reltol=1e-4
+* A reltol of 1e-3 took 70 % of the time of 1e-4 on the frame at tt and moved the N crossing
+* by 0.03 ns of 1.25 us (doc/notes/ci-run-time.md).
+.options method=gear reltol=1e-3
 
 * Supplies and reference, ramped up together over t_up
 * The frame starts from power-up, not from an operating point, since Newton finds no operating

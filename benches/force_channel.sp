@@ -18,7 +18,9 @@ EmergePVTMonitor force mode with the temperature channel selected
 .csparam fclk={fclk}
 .csparam i_force={i_force}
 
-.options method=gear reltol=1e-4
+* A reltol of 1e-3 took 70 % of the time of 1e-4 on the frame at tt and moved the N crossing
+* by 0.03 ns of 1.25 us (doc/notes/ci-run-time.md).
+.options method=gear reltol=1e-3
 
 * Supplies and reference from power-up, as in the channel bench
 Vdd vdd_src 0 pwl(0 0 {t_up} {vdd})

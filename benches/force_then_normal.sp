@@ -31,7 +31,9 @@ EmergePVTMonitor force mode with 1 uA, then the hold-off and one normal frame
 .include $ROOT/benches/nodeset/force_tt.nodeset
 .endif
 
-.options method=gear reltol=1e-4
+* A reltol of 1e-3 took 70 % of the time of 1e-4 on the frame at tt and moved the N crossing
+* by 0.03 ns of 1.25 us (doc/notes/ci-run-time.md).
+.options method=gear reltol=1e-3
 
 * Supplies and reference
 Vdd vdd_src 0 {vdd}

@@ -5,17 +5,15 @@ EmergePVTMonitor crossing-time shift under supply ripple
 
 .param channel=1 slot=3.52u
 .param f_ripple=25.3e6 v_ripple=30m t_edge=200p
-.param t_pre=500n t_az=300n t_gap=40n phases=18
+.param t_pre=500n t_az=300n t_gap=40n
 .param t_chop=160n
 .param t_on={t_pre + slot}
-.param t_stop={t_pre + (phases + 2)*slot}
 .csparam channel={channel}
 .csparam vdd_v={vdd}
 .csparam f_ripple={f_ripple}
 .csparam t_pre={t_pre}
 .csparam t_az={t_az}
 .csparam t_gap={t_gap}
-.csparam phases={phases}
 .csparam t_chop={t_chop}
 
 * Operating-point guesses of this channel and corner
@@ -122,14 +120,14 @@ Xload cmp_load cmp vdd 0 sg13g2_buf_1
 
 .control
 set noaskquit
-echo "ripple: channel $&channel, one clean conversion, then $&phases phases and a repeat of the first"
 
 * Size the slot from the sense current at the operating point
 * A 2 ns transient gives the operating point with the bridges held as in the hold. Take the
 * largest ramp capacitance of the corners and 10 % for the ramp node. The slot is a whole
 * number of chop periods, so that each release starts a chop period. 17 periods are 68.816
-* ripple periods and step the phase by 13/16 of a period, so 16 slots visit every sixteenth
-* of it. 22 periods, for the longer ramps, step it by 0.056, so 18 phases span 0.95 of it.
+* ripple periods and step the phase by 0.816, so 16 slots visit the period with no gap over
+* 0.08 of it, and two more would leave that gap as it is. 22 periods, for the longer ramps,
+* step it by 0.056, so 18 phases span 0.95 of it.
 save @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
 tran 0.1n 2n
 let i_all = @n.xdut.xrep.xmsn1.nsg13_lv_nmos[ids] + @n.xdut.xrep.xmsp1.nsg13_lv_nmos[ids] + @n.xdut.xcore.xmnt1.nsg13_lv_nmos[ids]
@@ -141,23 +139,27 @@ end
 let t_ramp = 1.1*3.3p*0.6/i_steer
 let t_need = t_az + t_gap + t_ramp + 100n
 let slot_len = 17*t_chop
+let n_phases = 16
 if t_need > slot_len
   let slot_len = 22*t_chop
+  let n_phases = 18
 end
-let t_stop = t_pre + (phases + 2)*slot_len
+let t_stop = t_pre + (n_phases + 2)*slot_len
 let i_ua = i_steer*1e6
 let slot_ns = slot_len*1e9
 let step = slot_len*f_ripple - floor(slot_len*f_ripple)
 echo "i_sense_ua = $&i_ua"
 echo "slot_ns = $&slot_ns"
 echo "phase_step = $&step"
+echo "ripple: channel $&channel, one clean conversion, then $&n_phases phases and a repeat of the first"
 if t_need > slot_len
   echo "ripple failed: a ramp of $&t_ramp s does not fit the slot"
   quit 1
 end
 
-* Keep the slot in variables, since the transient makes a new plot
+* Keep the slot and the phase count in variables, since the transient makes a new plot
 set slot_len = "$&slot_len"
+set phase_count = "$&n_phases"
 set t_stop = "$&t_stop"
 alterparam slot = $slot_len
 
@@ -169,7 +171,7 @@ tran 1n $t_stop 0 1n
 
 * Time each conversion from its release to the comparator edge
 let half = vdd_v/2
-let slots = phases + 2
+let slots = $phase_count + 2
 let ramp = vector(slots)
 let failed = 0
 let k = 0
@@ -192,15 +194,15 @@ if failed = 0
   echo "ramp_ns = $&ramp_ns"
   let shift = 100*(ramp - ramp[0])/ramp[0]
   let p = 0
-  while p <= phases
+  while p <= $phase_count
     let one = shift[p + 1]
     echo "shift_pct_p$&p = $&one"
     let p = p + 1
   end
-  let repeat = shift[phases + 1] - shift[1]
+  let repeat = shift[$phase_count + 1] - shift[1]
   echo "repeat_pct = $&repeat"
   let shift_max = maximum(abs(shift))
-  echo "phase_count = $&phases"
+  echo "phase_count = $phase_count"
   echo "shift_max_pct = $&shift_max"
 end
 .endc

@@ -146,6 +146,7 @@ class ChannelRuns:
         state, at the corner's supply or another, and return its final state as guesses, exact and
         rounded to 10 mV. Each case is run once, since the sources' drains sit elsewhere in each
         chop state."""
+        supply = self.own_supply(supply)
         key = (temp, chop, supply)
         if key in self.powerups:
             return self.powerups[key]
@@ -174,6 +175,11 @@ class ChannelRuns:
                               write_guesses(self.run_dir / f"{name}_rounded.nodeset", state, digits=2)]
         return self.powerups[key]
 
+    def own_supply(self, supply):
+        """None for the corner's own supply, so that a run at the tester's supply on a corner at
+        1.2 V shares the corner's power-ups and guesses."""
+        return None if supply is None or abs(supply - self.vdd) < 1e-9 else supply
+
     def deck(self, state, analysis, guesses=None, **overrides):
         values = {key: value.format(vdd=self.vdd) for key, value in dict(STATES[state], **overrides).items()}
         return self.template.format(header=self.header, netlist=self.netlist, replica=self.replica,
@@ -188,6 +194,7 @@ class ChannelRuns:
         operating point at the sweep's first value: a sweep whose first point needs the fallback
         goes on through the fallback at every point (a minute or two), the probe fails in seconds."""
         start = self.temp if start is None else start
+        supply = self.own_supply(supply)
         chop = tuple(int(overrides.get(key, "0") != "0") for key in ("chop1_v", "chop0_v"))
         if supply is not None:
             overrides["extra"] = f".param vdd={supply:g}"

@@ -173,9 +173,14 @@ def read_ripple():
             folder = run_folder("ripple", f"{corner}_channel_{channel}*")
             source(folder)
             values = figures(folder)
+            # Slot p + 1 sits p phase steps after the first ripple slot, so its phase in the
+            # ripple period is the fraction of p times the step; the last slot is the repeat
             phases = int(figure(values, folder, "phase_count"))
-            shift = [figure(values, folder, f"shift_pct_p{p}") for p in range(phases + 1)]
-            curves[(corner, channel)] = (360.0 * np.arange(phases + 1) / phases, np.array(shift))
+            step = figure(values, folder, "phase_step")
+            shift = np.array([figure(values, folder, f"shift_pct_p{p}") for p in range(phases + 1)])
+            phase = 360.0 * np.mod(np.arange(phases + 1) * step, 1.0)
+            order = np.argsort(phase)
+            curves[(corner, channel)] = (phase[order], shift[order])
             print(f"  {corner} channel {channel}: shift_max_pct = "
                   f"{figure(values, folder, 'shift_max_pct'):.4f} %", flush=True)
     return curves

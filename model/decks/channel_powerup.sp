@@ -5,7 +5,8 @@ Model block runs, channel power-up
 .include "{root}/ip/pvtmon.spice"
 {supply}
 
-.options method=gear reltol=1e-4
+* The power-up only gives Newton its guesses, so it runs at a reltol of 1e-3
+.options method=gear reltol=1e-3
 
 * Supplies and reference, ramped up together
 Vdd vdd_src 0 pwl(0 0 {ramp_time} {{vdd}})
