@@ -269,10 +269,9 @@ class ChannelRuns:
             table = np.concatenate(tables)
             merged = sorted_by_temperature(list(table[:, 0]), list(table[:, 1]), list(table[:, 3]),
                                            list(table[:, 5]))
-            if temps is not None and not np.allclose(temps, merged[0]):
-                raise BlockRunError("the sense sweeps of the chop states disagree on their temperatures")
-            temps = merged[0]
-            columns.append(np.array(merged[1:]))
+            if temps is None:
+                temps = merged[0]
+            columns.append(np.array([on_grid(temps, merged[0], column) for column in merged[1:]]))
 
         # Report the chop states' spread of the sense current about their mean
         states = np.array(columns)
@@ -332,10 +331,9 @@ class ChannelRuns:
             table = np.concatenate(self.sweep(f"copy_{round(level * 1000)}mv", "released", analysis, 2,
                                               ramp_v=f"{level:g}"))
             merged = sorted_by_temperature(list(table[:, 0]), list(table[:, 1] / table[:, 3]))
-            if temps is not None and not np.allclose(temps, merged[0]):
-                raise BlockRunError("the copy sweeps disagree on their temperatures")
-            temps = merged[0]
-            ratios.append(merged[1])
+            if temps is None:
+                temps = merged[0]
+            ratios.append(on_grid(temps, merged[0], merged[1]))
         return temps, levels, np.array(ratios).T
 
     def capacitance(self):
@@ -369,6 +367,21 @@ class ChannelRuns:
                 f"{sources}\n.control\nac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}\n{measures}\n.endc\n.end\n")
         alone = read_echo(run(self.run_dir, "cap_lone", deck), "lone_cap", len(CAP_LEVELS))
         return np.array(CAP_LEVELS), np.array(ramp), np.array(alone)
+
+
+def on_grid(grid, temps, values):
+    """Values of a sweep taken onto the first sweep's temperatures. A sweep that served from another
+    start temperature has steps of its own, since each leg is cut evenly from its start to its end
+    of the range; both legs still reach -20 and 100 C, so a linear interpolation joins them."""
+    grid, temps, values = np.asarray(grid, float), np.asarray(temps, float), np.asarray(values, float)
+    if len(temps) != len(values) or len(temps) < 2:
+        raise BlockRunError(f"a sweep has {len(temps)} temperatures and {len(values)} values")
+    if abs(temps[0] - grid[0]) > 1e-6 or abs(temps[-1] - grid[-1]) > 1e-6:
+        raise BlockRunError(f"a sweep spans {temps[0]:g} to {temps[-1]:g} C, the first one "
+                            f"{grid[0]:g} to {grid[-1]:g} C")
+    if len(temps) == len(grid) and np.allclose(temps, grid):
+        return values
+    return np.interp(grid, temps, values)
 
 
 def sorted_by_temperature(temps, *columns):

@@ -47,6 +47,12 @@ class Missing(Exception):
     pass
 
 
+# Benches read from a signoff run's own folder (--from) instead of runs made here, with the
+# words that name that run in the captions
+TAKEN = {}
+ORIGIN = {}
+
+
 def corner_list():
     return ",".join(CORNERS)
 
@@ -108,17 +114,16 @@ def simulate(name, arguments):
 
 def run_folder(bench, pattern):
     """Return the one run folder that matches, checked for a log without the transient fallback."""
-    found = sorted((BUILD).glob(f"*/spec/{bench}/{pattern}"))
+    where = TAKEN.get(bench)
+    found = sorted(where.glob(f"spec/{bench}/{pattern}") if where else BUILD.glob(f"*/spec/{bench}/{pattern}"))
     if len(found) != 1:
-        raise Missing(f"{len(found)} run folders match {bench}/{pattern} under "
-                      f"{BUILD.relative_to(ROOT)}")
+        raise Missing(f"{len(found)} run folders match {bench}/{pattern} under {where or BUILD}")
     folder = found[0]
     log = folder / "run.log"
     if not log.exists():
-        raise Missing(f"no run.log in {folder.relative_to(ROOT)}")
+        raise Missing(f"no run.log in {folder}")
     if "Transient op" in log.read_text(errors="replace"):
-        raise Missing(f"{folder.relative_to(ROOT)} reached its operating point only through "
-                      "the transient fallback")
+        raise Missing(f"{folder} reached its operating point only through the transient fallback")
     return folder
 
 
@@ -133,14 +138,14 @@ def figures(folder):
 
 def figure(values, folder, name):
     if name not in values:
-        raise Missing(f"{folder.relative_to(ROOT)}/run.log prints no {name}")
+        raise Missing(f"{folder}/run.log prints no {name}")
     return values[name]
 
 
 def data_file(folder, name):
     path = folder / name
     if not path.exists():
-        raise Missing(f"no {name} in {folder.relative_to(ROOT)}")
+        raise Missing(f"no {name} in {folder}")
     return path
 
 
@@ -316,10 +321,11 @@ def write_captions(arguments):
     today = datetime.date.today().isoformat()
     lines = ["# Datasheet figure captions", ""]
     for name, (image, heading, shown, bench) in CAPTIONS.items():
+        made = (ORIGIN[name] if name in ORIGIN else
+                f"run on {today} by `python3 scripts/datasheet_curves.py` as "
+                f"`{' '.join(command(name, arguments[name]))}`")
         lines += [f"## {heading} ({image})", "",
-                  f"{shown} The curves come from {bench}, run on {today} by "
-                  f"`python3 scripts/datasheet_curves.py` as "
-                  f"`{' '.join(command(name, arguments[name]))}`.", ""]
+                  f"{shown} The curves come from {bench}, {made}.", ""]
     path = DOC / "captions.md"
     path.write_text("\n".join(lines))
     print(f"datasheet_curves: wrote {path.relative_to(ROOT)}", flush=True)
@@ -331,7 +337,17 @@ def main():
                         help=f"one of {', '.join(PLOTS)}, every one if none is named")
     parser.add_argument("--plot-only", action="store_true",
                         help="plot from the runs already in build/datasheet")
+    parser.add_argument("--from", dest="source", metavar="FOLDER",
+                        help="read the startup and ripple runs from a signoff run's folder of "
+                             "signoff/pvtmon.toml (build/signoff/pvtmon of a CI run) instead of running them")
+    parser.add_argument("--origin", help="the words that name the run given with --from, for the captions")
     options = parser.parse_args()
+    if options.source:
+        if not options.origin:
+            parser.error("--from needs --origin")
+        for name in ("startup", "ripple"):
+            TAKEN[name] = Path(options.source).resolve()
+            ORIGIN[name] = f"read from {options.origin}"
     unknown = set(options.parts) - set(PLOTS)
     if unknown:
         parser.error(f"no plot named {', '.join(sorted(unknown))}")
@@ -345,7 +361,8 @@ def main():
         # Run the benches, shortest first
         if not options.plot_only:
             for name in parts:
-                simulate(name, arguments[name])
+                if name not in TAKEN:
+                    simulate(name, arguments[name])
 
         # Read the runs and plot
         for name in parts:

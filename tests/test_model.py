@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT / "model"))
 from pvtmon_model import (LAW_DEGREE, VREF, Channel, KitLaw, LinearLaw, PolynomialLaw, fitted_law,  # noqa: E402
                           kit_law, offset_cycles, temperature_errors, trim_code, unquantized_code, worst)
 from fit_law import fit  # noqa: E402
-from channel_runs import CHOP_STATES, ChannelRuns, chop_level, read_state, write_guesses  # noqa: E402
+from channel_runs import (CHOP_STATES, ChannelRuns, chop_level, on_grid, read_state, temperature_legs,  # noqa: E402
+                          write_guesses)
 from spice import BlockRunError, check_log, read_echo, read_table  # noqa: E402
 
 LAW = KitLaw(tc1=170e-6, tc2=0.4e-6, tnf=1.5e-4)
@@ -280,3 +281,28 @@ def test_decks_take_chop_levels_and_guesses(tmp_path):
         chop0="vddd", chop1="0", supply=".param vdd=1.2")
     assert "pwl(0 0 1e-06 {vdd})" in powerup and "tran 1n 1u uic" in powerup
     assert "Rchop0 vddd chop0 50" in powerup and "Rchop1 0 chop1 50" in powerup
+
+
+def legs_grid(start):
+    """The temperatures of both legs of a sweep from start, merged as the model merges them."""
+    temps = []
+    for _, first, stop, step, count in temperature_legs(start):
+        temps += list(first + step * np.arange(count))
+    return np.unique(np.round(temps, 9))
+
+
+def test_on_grid_joins_sweeps_from_other_starts():
+    # Legs from 100 C step by 2.5 K, legs from 27 C by 2.43 and 2.47 K: 49 and 50 temperatures
+    grid, other = legs_grid(100.0), legs_grid(27.0)
+    assert (len(grid), len(other)) == (49, 50)
+    values = 1e-6 * (1 + 0.003 * other)
+    assert np.allclose(on_grid(grid, other, values), 1e-6 * (1 + 0.003 * grid), rtol=1e-12)
+    assert np.array_equal(on_grid(grid, grid, 1 + grid), 1 + grid)
+
+
+def test_on_grid_refuses_a_short_or_garbled_sweep():
+    grid = legs_grid(27.0)
+    with pytest.raises(BlockRunError):
+        on_grid(grid, grid[:-3], grid[:-3])
+    with pytest.raises(BlockRunError):
+        on_grid(grid, grid, grid[:-1])

@@ -50,4 +50,10 @@ The ripple bench keeps its pulse sources (doc/notes/ripple-bench-smooth-sources.
 
 The frame benches (channel, testmode, force_channel, force_then_normal, and the model's transistor frame, which is the channel deck) and the model's power-up run at a reltol of 1e-3. The channel at tt then took 370 s with three runs side by side and read the same codes (123, 124, 165) with cycles within 0.008 of a cycle (cycles_t 165.757 against 165.765) and err_t_pct 0.940 against 0.934 %. The frame alone took 414 s with 72,753 points and 219,199 iterations. The testmode bench took 16 s instead of 244 s and read the same code_f, 182 (0.967 %). The model's trim runs at 1.2 V share the corner's power-ups and guesses where the corner itself is at 1.2 V, and the ripple bench runs 16 phases on 17-period slots.
 
-CI still takes longer than the 30-minute aim, and that stands in signoff/pending as ci_run_time.
+Run F, the CI run of 42800a4 on a clean clone, took 3164 s in its spec check, against 2951 s in run E, whose first 40 minutes shared the machine. signoff queued the nine ripple runs after the channel and model runs, so the last of them, 11 to 14 minutes each, ended near the end of the check. A model sample run took about 90 s (tt sample 1: sense sweeps of the four chop states 35 s, copy sweeps 32 s, capacitance, comparator, trim and release 21 s). The fault check plants its four faults side by side and gives each fault's run 2 of the 8 cores (`-j 2` on each command line), so ramp_reset_switch_long, whose row is temperature_error, runs its 36 model sample runs two at a time, about 27 minutes, and core_fourth_role_on_startup_sense runs its three plain model runs, each with a frame of 6 to 7 minutes, in two rounds. Run F was stopped in its fault check for the model failure in doc/notes/model-sweep-grids.md.
+
+The model runs at ff_hot took 321 to 542 s each in run F, against 78 to 104 s at tt and ss_cold. At ff_hot every operating point that starts a sweep or stands alone fails Newton and goes through gmin stepping and then source stepping, about 10 to 13 s each, some 24 of them in a run. Run by hand on the copy sweep at 0 mV of ff_hot sample 1, Newton failed from the run's power-up guesses, from no guesses, and from the exact solution written back as guesses, at 27, 60, 80 and 100 C, at 1.2 V as well, and with rshunt of 1e12 or 1e13, abstol of 1e-11 or 1e-10, reltol of 1e-3 or a DC iteration limit of 1000. Skipping gmin stepping saved 2 s of 12. Each sweep goes on by continuation in a few seconds once its first point is found. The cause is not found yet.
+
+So that CI stays well inside its time limit, ramp_reset_switch_long, whose row runs those 36 model sample runs two at a time and would take about an hour on its own, is planted only by `signoff run --release` (signoff/pending, ramp_fault_release_only).
+
+CI still takes longer than the 30-minute aim, and that stands in signoff/pending as ci_run_time. The CPU time is spread over every transistor run rather than one slow bench, so the next steps are structural: fewer ngspice processes in each model run (about 45 now, each loading the kit's models), and a planted ramp fault that a cheaper row catches.
