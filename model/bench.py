@@ -77,8 +77,25 @@ def transistor_conversion(run_dir, header, netlist):
         raise BlockRunError("the channel bench no longer includes the replica parent as expected")
     body = body.replace("$ROOT", str(ROOT))
     deck = f"{title}\n.include {header}\n.include {netlist}\n{body}"
-    log = run(run_dir, "transistor_frame", deck)
+    try:
+        log = run(run_dir, "transistor_frame", deck)
+    except BlockRunError as error:
+        # A temperature conversion that runs out of counts has no comparator edge to time
+        log = overflowed_frame((run_dir / "transistor_frame.log").read_text(errors="replace"), error)
+        return int(read_echo(log, "code_t", 1)[0]), None, read_echo(log, "i_t_ua", 1)[0]
     return int(read_echo(log, "code_t", 1)[0]), read_echo(log, "cycles_t", 1)[0], read_echo(log, "i_t_ua", 1)[0]
+
+
+def overflowed_frame(log, error):
+    """Return the log of a frame whose temperature conversion overflowed: it read code_t 255 and
+    had no comparator edge to time, and ngspice reported nothing else. Raise error otherwise."""
+    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*Error\b", line)]
+    edge = "channel failed: no release or comparator edge in conversion t"
+    codes = re.findall(r"^\s*code_t\s*=\s*(\S+)\s*$", log, re.M)
+    if ("Transient op" in log or edge not in log or codes != ["255"]
+            or not errors or any(not line.startswith("Error: measure  t_edge") for line in errors)):
+        raise error
+    return log
 
 
 def main():
@@ -134,10 +151,14 @@ def main():
         print("model: transistor conversion of one frame", flush=True)
         code, cycles, current = transistor_conversion(run_dir, header, netlist)
         figures["code_t_transistor"] = code
-        figures["cycles_t_transistor"] = cycles
         figures["i_t_transistor_ua"] = current
         figures["code_t_diff_lsb"] = abs(figures["code_t_model"] - code)
-        figures["code_t_diff_cycles"] = figures["model_cycles_t"] - cycles
+        if cycles is None:
+            print("model: the transistor frame's temperature conversion overflowed, so it has no "
+                  "crossing to time and code_t_diff_cycles is not printed", flush=True)
+        else:
+            figures["cycles_t_transistor"] = cycles
+            figures["code_t_diff_cycles"] = figures["model_cycles_t"] - cycles
     else:
         print("model: mismatch sample, block runs only", flush=True)
 

@@ -51,7 +51,8 @@ def main():
     parser.add_argument("--from", dest="source", help="an existing signoff sim folder of the model bench")
     parser.add_argument("--corners-from", dest="corners_source",
                         help="an existing signoff sim folder of the model at the other corners")
-    parser.add_argument("--origin", help="what made the folders given with --from and --corners-from")
+    parser.add_argument("--origin", help="what made the folder given with --from")
+    parser.add_argument("--corners-origin", help="what made the folder given with --corners-from")
     args = parser.parse_args()
     source = Path(args.source) if args.source else ROOT / "build" / "model"
     command = (f"signoff sim signoff/pvtmon.toml model --corner {','.join(CORNERS)} --samples 0 -j 3 "
@@ -158,7 +159,7 @@ def main():
         lines.append(f"| {cap * 1e12:.2f} | {worst(temperature_errors(scaled, law, trim)):+.2f} | {trim:.3f} |")
     lines.append("")
     # Every other corner, failures too
-    origin = f"`{corners_command}`" if not args.corners_source else (args.origin or f"the runs in {args.corners_source}")
+    origin = f"`{corners_command}`" if not args.corners_source else (args.corners_origin or f"the runs in {args.corners_source}")
     lines += ["## The kit's process corners and the crossings", "",
               f"From {origin}, one plain run a corner. Each run takes its operating-point guesses from its own "
               "power-up. A run that gave no figure is listed with the end of its log.", "",
@@ -173,8 +174,9 @@ def main():
             last = log.read_text().strip().splitlines()[-1] if log.exists() and log.read_text().strip() else "no log"
             lines.append(f"| {corner} | failed: {last} | | | | |")
             continue
+        diff = f"{figures['code_t_diff_cycles']:+.2f}" if "code_t_diff_cycles" in figures else "overflow"
         lines.append(f"| {corner} | {figures['temp_error_c']:.2f} | {figures['code_t_model']:.0f} / "
-                     f"{figures['code_t_transistor']:.0f} | {figures['code_t_diff_cycles']:+.2f} | "
+                     f"{figures['code_t_transistor']:.0f} | {diff} | "
                      f"{figures['i_t_ua']:.4f} | {figures['trim_residue_counts']:+.3f} |")
     lines.append("")
     (DOC / "model_records.md").write_text("\n".join(lines))

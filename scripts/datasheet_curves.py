@@ -150,7 +150,7 @@ def data_file(folder, name):
 
 
 def source(folder):
-    print(f"  source {folder.relative_to(ROOT)}", flush=True)
+    print(f"  source {folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder}", flush=True)
 
 
 # Readers of each plot's runs
@@ -306,8 +306,10 @@ CAPTIONS = {
                "the mirror copy-error bench with two sweeps to 0.9 V appended"),
     "ripple": ("ripple_phase.png", "Crossing-time shift under supply ripple",
                "Ramp crossing-time shift of each channel against the phase of a 30 mV pp, "
-               "25.3 MHz supply square wave at the conversion's release, in 16 steps with the "
-               "first repeated at 360 degrees, at tt, ss_cold and ff_hot.",
+               "25.3 MHz supply square wave at the conversion's release, at tt, ss_cold and ff_hot. "
+               "Each point is one conversion of the bench, placed at its own phase: 16 phases 0.816 of a "
+               "period apart on slots of 17 chop periods, 18 phases 0.056 apart on slots of 22, and the "
+               "repeat slot. Where the curve is steep the worst shift can lie between two points.",
                "the supply ripple bench"),
     "startup": ("startup.png", "Start-up",
                 "PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply "

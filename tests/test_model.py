@@ -306,3 +306,32 @@ def test_on_grid_refuses_a_short_or_garbled_sweep():
         on_grid(grid, grid[:-3], grid[:-3])
     with pytest.raises(BlockRunError):
         on_grid(grid, grid, grid[:-1])
+
+
+FRAME_LOG = """ meas tran t_edge when v(cmp)=5.700000e-01 rise=1 from=3.718770e-05 failed!
+channel failed: no release or comparator edge in conversion t
+code_n = 149
+code_p = 218
+code_t = {code}
+code_f = 0
+i_t_ua = 0.749505
+Error: measure  t_edge  when(WHEN) : out of interval
+"""
+
+
+def test_overflowed_frame_is_read_as_code_255():
+    from bench import overflowed_frame
+    error = BlockRunError("transistor_frame: ngspice reported an error")
+    log = FRAME_LOG.format(code=255)
+    assert overflowed_frame(log, error) == log
+
+
+def test_frame_without_an_edge_below_overflow_or_with_other_errors_still_fails():
+    from bench import overflowed_frame
+    error = BlockRunError("transistor_frame: ngspice reported an error")
+    for log in (FRAME_LOG.format(code=236),
+                FRAME_LOG.format(code=255) + "Error: measure  t_release  when(WHEN) : out of interval\n",
+                FRAME_LOG.format(code=255).replace("conversion t", "conversion p"),
+                FRAME_LOG.format(code=255) + "Transient op finished successfully\n"):
+        with pytest.raises(BlockRunError):
+            overflowed_frame(log, error)
