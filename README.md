@@ -75,12 +75,12 @@ model/ holds the model of conversion and temperature error. The command bench `m
 
 The datasheet for integrators is doc/datasheet.md.
 
-Run E is the CI run (.ci/run) of commit c9b49ad on a clean clone with an empty HOME on 2026-12-26, on 8 cores that other runs outside CI shared for its first 40 minutes. Its spec check of signoff/pvtmon.toml took 2951 s, and the run as a whole took more than 80 minutes, well over the 30-minute aim. The mirror and the replica core are simulated from their Magic extraction in every transistor run, and the other blocks are schematic netlists with junction areas and estimated wire loads. Rows not met stand in signoff/pending, and the runs before the chopped PTAT core are in doc/notes/run-history.md.
+Run G is the CI run (.ci/run) of commit add46d0 on a clean clone with an empty HOME on 2026-12-26, which took 70 min 19 s on 8 cores, over the 30-minute aim (signoff/pending, ci_run_time). Its spec check of signoff/pvtmon.toml took 2926 s. The mirror and the replica core are simulated from their Magic extraction in every transistor run, and the other blocks are schematic netlists with junction areas and estimated wire loads. Rows not met stand in signoff/pending, and the runs before it are in doc/notes/run-history.md.
 
 | Row (limit) | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| function_tt (3 %) | channel.err_max_pct | 0.93 % | | |
-| conversion_error (3 %) | channel.err_max_pct | 0.93 % | 1.06 % | 0.89 % |
+| function_tt (3 %) | channel.err_max_pct | 0.94 % | | |
+| conversion_error (3 %) | channel.err_max_pct | 0.94 % | 1.06 % | 0.90 % |
 | conversion_error_mismatch (3 %, 3 sigma of 8) | channel.err_max_pct | 1.66 % | | |
 | supply_current (140 uA at tt) | channel.idd_ua | 60.6 uA | 41.7 uA (not judged) | 90.9 uA (not judged) |
 | supply_sensitivity (0.02) | psrr.sens_max | 0.0109 | 0.0120 | 0.0077 |
@@ -93,16 +93,16 @@ Run E is the CI run (.ci/run) of commit c9b49ad on a clean clone with an empty H
 | gain_margin_mismatch (10 dB, every one of 8 samples) | stability.gm_min_db | 11.84 to 12.89 dB | | |
 | temperature_error (3 K, mean + 3 sigma of 12) | model.temp_error_c | 2.05 K | 2.27 K | 2.56 K |
 | temperature_error_stretch (2 K) | same | missed, 2.05 K | missed, 2.27 K | missed, 2.56 K |
-| model_agreement (1 LSB) | model.code_t_diff_lsb, with code_t_diff_cycles | 0 (165, 165, -0.07 cycles) | 0 (236, 236, +0.02 cycles) | 0 (108, 108, -0.15 cycles) |
+| model_agreement (1 LSB) | model.code_t_diff_lsb, with code_t_diff_cycles | 0 (165, 165, -0.07 cycles) | 0 (236, 236, +0.02 cycles) | 0 (108, 108, -0.14 cycles) |
 | logic_reset, logic_bench (0) | logic.reset_unknowns, logic.failures (28 cases) | 0, 0 | | |
 | flow_setup_slack, flow_hold_slack (0 ns) | flow, slow and fast libraries, 5 % derate | 1.460 ns, 0.131 ns | | |
 | flow_route (0) | flow.route_violations | 0 | | |
 
-signoff/mirror.toml ended SIGNOFF PASS. In signoff/pvtmon.toml all 18 row items passed. Its fault check was still running when this README was written, so the verdicts of signoff/pvtmon.toml and signoff/replica_core.toml are not recorded here. By then code_f_no_reset and opamp_ptat_zero_resistor had ended caught, core_fourth_role_on_startup_sense had moved model_agreement to 20 LSB at tt (code_t_diff_cycles -20.2), and 28 of the 39 model runs of ramp_reset_switch_long had started, every finished sample reading temp_error_c between 6.5 and 7.8 K. `signoff run --release` was not tried on this commit.
+signoff/mirror.toml and signoff/replica_core.toml ended SIGNOFF PASS. In signoff/pvtmon.toml all 18 row items passed, and the fault check ended FAIL after 1258 s: code_f_no_reset and opamp_ptat_zero_resistor were caught, but core_fourth_role_on_startup_sense was not counted as caught. Under that fault the transistor frame at tt read code_t 20 cycles from the model's, while at ss_cold its temperature conversion overflowed (code_t 255, with 0.75 uA instead of 0.85 uA) and had no comparator edge to time, so the model bench stopped there and signoff counted model_agreement as not measured rather than failed. ramp_reset_switch_long is planted only at a release (signoff/pending, ramp_fault_release_only). So run G ended with `make test` failing, and no commit of this README has a green CI run yet. After run G the model reads an overflowed transistor frame as code_t 255 and prints no code_t_diff_cycles for it (model/bench.py, doc/notes/model-frame-overflow.md); that change was checked by running the model on a copy with the fault planted, not by a further CI run. `signoff run --release` was not tried on this commit.
 
-The temperature error of each of the 12 samples lies between 1.45 and 1.97 K at tt, 1.19 and 1.92 K at ss_cold and 1.74 and 2.37 K at ff_hot. Half a count of the reading is 1.4 K at 100 C at tt and 1.7 K at ff_hot, so quantization takes most of it. The highest code at -20 C over the samples at ss_cold is 242, against overflow at 255. The model's trim finds the unquantized code at 27 C within 0.005 count in the plain runs, and the release block run gives 1.5 to 2.5 fC of charge lost at release.
+The temperature error of each of the 12 samples lies between 1.45 and 1.97 K at tt, 1.19 and 1.92 K at ss_cold and 1.74 and 2.37 K at ff_hot. Half a count of the reading is 1.4 K at 100 C at tt and 1.7 K at ff_hot, so quantization takes most of it. The highest code at -20 C over the samples at ss_cold is 242, against overflow at 255. The model's trim finds the unquantized code at 27 C within 0.005 count in the plain runs, and the release block run gives 1.5 to 2.5 fC of charge lost at release. The model at the kit's process corners at 27 C and at six crossings of the ranges is in doc/model_records.md: 1.19 to 1.94 K in plain runs, and code_t within 1 LSB of the transistor frame everywhere, with code_t_diff_cycles at most 0.21 cycles.
 
-Codes of one frame in run E, against the count expected from the sense current at the end of each settle (the temperature current averaged over two chop periods) and the corner's ramp capacitance:
+Codes of one frame in run G, against the count expected from the sense current at the end of each settle (the temperature current averaged over two chop periods) and the corner's ramp capacitance:
 
 | Corner | C_ramp | N: current, code, expected | P: current, code, expected | T: current, code, expected |
 |---|---|---|---|---|
@@ -110,9 +110,9 @@ Codes of one frame in run E, against the count expected from the sense current a
 | ss_cold | 3.303 pF | 1.339 uA, 149, 148.0 | 0.927 uA, 216, 213.7 | 0.846 uA, 236, 234.3 |
 | ff_hot | 2.705 pF | 1.468 uA, 111, 110.6 | 2.199 uA, 74, 73.8 | 1.516 uA, 108, 107.0 |
 
-The temperature current carries the chop's switching spikes, 84 to 103 % of its mean peak to peak over the settle (channel.chop_ripple_t_pct), which the ramp integrates. On the 1 us supply ramp gp comes within 3 mV of VDD - VREF 11.1 us (tt), 11.9 us (ss_cold) and 11.0 us (ff_hot) after VDD crosses 1.14 V, and 14.2 us at ss_cold on the 10 us ramp, which sets the 20 us reset wait above. The flow reports 885 uW for the sequencer at 100 MHz with the typical library and 10 % input activity, beside 60.6 uA for the analog channel at tt.
+The temperature current carries the chop's switching spikes, 83 to 99 % of its mean peak to peak over the settle (channel.chop_ripple_t_pct), which the ramp integrates. On the 1 us supply ramp gp comes within 3 mV of VDD - VREF 11.1 us (tt), 11.9 us (ss_cold) and 11.0 us (ff_hot) after VDD crosses 1.14 V, and 14.2 us at ss_cold on the 10 us ramp, which sets the 20 us reset wait above. The flow reports 885 uW for the sequencer at 100 MHz with the typical library and 10 % input activity, beside 60.6 uA for the analog channel at tt. In the ripple bench the PMOS channel's first ripple slot differs from its repeat slot by 0.14 to 0.26 % (signoff/pending, ripple_first_slot).
 
-Outside CI, `make ptatmm` at c9b49ad's circuit gives the PTAT loop's offset, as the mean of the four chop states, -0.018 mV mean and 0.096 mV sigma over 30 samples at tt, and the temperature sink's I(100 C)/I(27 C) a sigma of 0.000514. With the chop lines running, the sink current averaged over whole chop periods sits 0.0024 % above the mean of the static chop states at tt, with 0.64 uA peak to peak of switching spikes on the sink and 0.82 mV on vg. Force mode with the temperature channel selected gives code_f 162 and 113 with 0.02 and 0.5 uA forced at tt, 0.90 and 0.47 % above C_ramp VREF f_clk / (I_T + I_forced), the same offset as the normal conversion (`make forcechannel` and `make ptatchop` on the circuit of run E).
+Outside CI, `make ptatmm` at c9b49ad's circuit, which is run G's, gives the PTAT loop's offset, as the mean of the four chop states, -0.018 mV mean and 0.096 mV sigma over 30 samples at tt, and the temperature sink's I(100 C)/I(27 C) a sigma of 0.000514. With the chop lines running, the sink current averaged over whole chop periods sits 0.0024 % above the mean of the static chop states at tt, with 0.64 uA peak to peak of switching spikes on the sink and 0.82 mV on vg. Force mode with the temperature channel selected gives code_f 162 and 113 with 0.02 and 0.5 uA forced at tt, 0.90 and 0.47 % above C_ramp VREF f_clk / (I_T + I_forced), the same offset as the normal conversion (`make forcechannel` and `make ptatchop` on c9b49ad's circuit).
 
 The drawn blocks have configurations of their own, each of kind analog: `signoff run signoff/mirror.toml` and `signoff run signoff/replica_core.toml` check DRC with the kit's KLayout deck, LVS with netgen, and one row on the extracted block at tt, ss_cold and ff_hot. The mirror copies within 0.123 to 0.198 % over 0 to 0.6 V at 0.8 and 2.5 uA (limit 0.3 %), and the replica currents stay within 0.93 to 2.21 uA (window 0.8 to 2.5 uA), in the same CI run. `make rules` measures the LU.b tie distance and the wide-line spacing on both layouts with layout/rules.py.
 

@@ -71,11 +71,11 @@ The temperature current is the PTAT core's VT ln(8) / R1, so the temperature cod
 | a1 | 289.594 |
 | a0 | -265.939 |
 
-The coefficients come from model/readout_law.json, written by model/fit_law.py from the plain model run at tt of commit 02b68fb, whose circuit is the one of run E. The fit leaves 21 mK at worst over -20 to 100 C. The same coefficients serve every die, as the firmware uses them.
+The coefficients come from model/readout_law.json, written by model/fit_law.py from the plain model run at tt of commit 02b68fb, whose circuit is the one of runs E and G. The fit leaves 21 mK at worst over -20 to 100 C. The same coefficients serve every die, as the firmware uses them.
 
 ![code against temperature](datasheet/code_t_temperature.png)
 
-code_t against die temperature at the three corners, from the model with the parameters of its plain runs of 2026-12-25 (`make model`, doc/model_records.md), before the core was chopped. Run E's codes at -20 and 100 C are 196 and 133 at tt, 236 and 160 at ss_cold, and 159 and 108 at ff_hot.
+code_t against die temperature at the three corners, from the model with the parameters of the plain model runs of run G, the CI run of add46d0 (model/records.py, doc/model_records.md). The codes at -20 and 100 C are 196 and 133 at tt, 236 and 160 at ss_cold, and 159 and 108 at ff_hot.
 
 ## Timing
 
@@ -93,15 +93,15 @@ A frame starts on start in mode 0 and ends with valid high. code_n, code_p, code
 
 ![start-up](datasheet/startup.png)
 
-PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, `make datasheet`). The curves were drawn before the core was chopped and have not been redrawn. In run E the core settles 3.36, 3.10 and 4.12 us after the crossing on the 1 us ramp at tt, ss_cold and ff_hot, and 4.58 us at tt on the 10 us ramp, and gp comes within 3 mV of VDD - VREF after 11.1, 11.9 and 11.0 us.
+PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, read from run G's own run folders by `python3 scripts/datasheet_curves.py --from`). In run G the core settles 3.36, 3.10 and 4.12 us after the crossing on the 1 us ramp at tt, ss_cold and ff_hot, and 4.58 us at tt on the 10 us ramp, and gp comes within 3 mV of VDD - VREF after 11.1, 11.9 and 11.0 us, and 14.2 us at ss_cold on the 10 us ramp.
 
 ## Performance
 
-Figures from run E, the CI run (.ci/run) of commit c9b49ad on a clean clone on 2026-12-26. Every frame starts from power-up, as a die does. The mirror and the replica core are simulated from their Magic extraction in every transistor run, in a channel of schematic blocks with junction areas and estimated wire loads.
+Figures from run G, the CI run (.ci/run) of commit add46d0 on a clean clone with an empty HOME on 2026-12-26. Every frame starts from power-up, as a die does. The mirror and the replica core are simulated from their Magic extraction in every transistor run, in a channel of schematic blocks with junction areas and estimated wire loads.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Conversion error (3 %) | 0.93 % | 1.06 % | 0.89 % | transistors |
+| Conversion error (3 %) | 0.94 % | 1.06 % | 0.90 % | transistors |
 | Conversion error over 8 mismatch samples (3 %, 3 sigma) | 1.66 % | | | transistors |
 | Supply current while converting (140 uA at tt) | 60.6 uA | | | transistors |
 | Supply sensitivity (0.02) | 0.0109 | 0.0120 | 0.0077 | transistors |
@@ -118,11 +118,11 @@ The worst error of a sample is the reading's half count (1.4 K at 100 C at tt an
 
 ![temperature error](datasheet/temperature_error.png)
 
-Temperature error after the trim at 27 C against die temperature, plain model runs of 2026-12-25 at the three corners, before the core was chopped and read through the kit's law of that time. The sawtooth is the reading's quantization. The figures of run E are in the table above.
+Temperature error after the tester's trim at 27 C against die temperature, read through the fitted law, from the plain model runs of run G at the three corners (model/records.py). The sawtooth is the reading's quantization. The figures over the mismatch samples are in the table above.
 
 ![code against current](datasheet/code_current.png)
 
-Code against C_ramp · VREF · f_clk / I over the 0.8 to 2.5 uA window at each corner's own temperature, from the model's plain runs of 2026-12-25. The offset of about 1 % is the ramp net's charge beyond the cap_cmim.
+Code against C_ramp · VREF · f_clk / I over the 0.8 to 2.5 uA window at each corner's own temperature, from the plain model runs of run G. The code sits up to about 1 % above that count at the low end, mostly from the ramp net's charge beyond the cap_cmim, with the rounding of the count on top.
 
 ![mirror copy error](datasheet/mirror_copy.png)
 
@@ -130,7 +130,7 @@ Copy error of the extracted mirror against its output voltage at 0.8 and 2.5 uA 
 
 ![ripple phase](datasheet/ripple_phase.png)
 
-Crossing-time shift under a 30 mV pp, 25.3 MHz supply square wave against its phase at the release, each channel at the three corners (`make datasheet`, ripple bench). Run before the fold mirror was resized and before the core was chopped, so it has not been redrawn.
+Crossing-time shift under a 30 mV pp, 25.3 MHz supply square wave against its phase at the release, each channel at the three corners (ripple bench, read from run G's run folders by `python3 scripts/datasheet_curves.py --from`). Each point is one conversion at its own phase in the ripple period. At ss_cold the PMOS channel reads -0.48 % in the first ripple slot, which starts with the ripple itself, and -0.34 % in the repeat slot 3 degrees later (repeat_pct 0.135 %), so its worst figure may carry the ripple's onset as well as its steady state.
 
 ## Comparator noise
 

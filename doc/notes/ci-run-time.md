@@ -56,4 +56,4 @@ The model runs at ff_hot took 321 to 542 s each in run F, against 78 to 104 s at
 
 So that CI stays well inside its time limit, ramp_reset_switch_long, whose row runs those 36 model sample runs two at a time and would take about an hour on its own, is planted only by `signoff run --release` (signoff/pending, ramp_fault_release_only).
 
-CI still takes longer than the 30-minute aim, and that stands in signoff/pending as ci_run_time. The CPU time is spread over every transistor run rather than one slow bench, so the next steps are structural: fewer ngspice processes in each model run (about 45 now, each loading the kit's models), and a planted ramp fault that a cheaper row catches.
+Run G, the CI run of add46d0 on a clean clone with the ramp fault planted at a release only, took 70 min 19 s: 2926 s in the spec check and 1258 s in the fault check, where core_fourth_role_on_startup_sense ran its three plain model runs, each with a frame, two cores at a time (doc/notes/model-frame-overflow.md has why that fault was not counted as caught). CI still takes longer than the 30-minute aim, and that stands in signoff/pending as ci_run_time. The CPU time is spread over every transistor run rather than one slow bench, so the next steps are structural: fewer ngspice processes in each model run (about 45 now, each loading the kit's models), and a planted ramp fault that a cheaper row catches.

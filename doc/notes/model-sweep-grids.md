@@ -10,4 +10,4 @@ The sense sweep of chop state 11 found no operating point by Newton from 100 C, 
 
 A sweep that served from another start is taken onto the first sweep's temperatures by linear interpolation (on_grid in model/channel_runs.py), after checking that both span the same range and that its temperatures and values are as many. The sense current and the copy ratio are close to linear over a 2.5 K step, and the model interpolates them linearly between the sweep's points in any case. A sweep on the same grid is taken as it is, so runs in which every sweep serves from one start give the same figures as before. tests/test_model.py covers the two grids of the failing run, a sweep that stops short of the range and one with a value missing.
 
-`signoff sim signoff/pvtmon.toml model --corner ff_hot --samples 11 -j 8` ran the failing sample again with the change.
+`signoff sim signoff/pvtmon.toml model --corner ff_hot --samples 11 -j 8` ran the failing sample again with the change: its sense sweeps in chop states 11 and 10 and its copy sweeps served from 27 C, and it read temp_error_c 1.88 K, code_t 157 at -20 C and 107 at 100 C. The run was stopped after that sample, before the plain run at ff_hot.

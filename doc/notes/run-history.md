@@ -44,3 +44,46 @@ Codes of one frame in run A, against the count expected from the sense current a
 On the 1 us supply ramp gp comes within 3 mV of VDD - VREF 11.3 us (tt), 13.3 us (ss_cold) and 10.7 us (ff_hot) after VDD crosses 1.14 V, and 14.1 us at ss_cold on the 10 us ramp (startup bench in run A), which sets the 20 us reset wait above.
 
 The PTAT loop op-amp offset, which the one-point trim cannot remove, is 0.185 mV sigma with a mean of -0.15 mV over 30 mismatch samples at tt (`make ptatmm`), 0.56 mV 3 sigma against the project's own 0.45 mV, and stands in signoff/pending. The same run gives the core's I(100 C)/I(27 C) ratio as 1.2407 with a sigma of 0.0019.
+
+# Runs with the chopped PTAT core
+
+Run E is the CI run (.ci/run) of commit c9b49ad on a clean clone with an empty HOME on 2026-12-26, on 8 cores that other runs outside CI shared for its first 40 minutes. Its spec check of signoff/pvtmon.toml took 2951 s, and the run as a whole took more than 80 minutes, well over the 30-minute aim. The mirror and the replica core are simulated from their Magic extraction in every transistor run, and the other blocks are schematic netlists with junction areas and estimated wire loads. Rows not met stand in signoff/pending, and the runs before the chopped PTAT core are in doc/notes/run-history.md.
+
+| Row (limit) | Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt (3 %) | channel.err_max_pct | 0.93 % | | |
+| conversion_error (3 %) | channel.err_max_pct | 0.93 % | 1.06 % | 0.89 % |
+| conversion_error_mismatch (3 %, 3 sigma of 8) | channel.err_max_pct | 1.66 % | | |
+| supply_current (140 uA at tt) | channel.idd_ua | 60.6 uA | 41.7 uA (not judged) | 90.9 uA (not judged) |
+| supply_sensitivity (0.02) | psrr.sens_max | 0.0109 | 0.0120 | 0.0077 |
+| supply_ripple (0.5 %) | ripple.shift_max_pct, channels 1 / 2 / 3 | 0.12 / 0.25 / 0.12 % | 0.32 / 0.48 / 0.31 % | 0.09 / 0.19 / 0.07 % |
+| supply_ripple_stretch (0.2 %) | same | missed, 0.25 % | missed, 0.48 % | met |
+| test_mode (3 %) | testmode.err_pct | 0.97 % | 0.90 % | 1.04 % |
+| startup (5 us, ramps 1 us to 1 ms) | startup.t_start_us, worst ramp | 4.58 us (10 us ramp) | 3.10 us (1 us ramp) | 4.12 us (1 us ramp) |
+| phase_margin (55 deg) | stability.pm_min_deg, three loops | 73.6 deg | 70.1 deg | 77.8 deg |
+| gain_margin (10 dB, the project's own) | stability.gm_min_db, three loops | 12.51 dB | 12.47 dB | 12.43 dB |
+| gain_margin_mismatch (10 dB, every one of 8 samples) | stability.gm_min_db | 11.84 to 12.89 dB | | |
+| temperature_error (3 K, mean + 3 sigma of 12) | model.temp_error_c | 2.05 K | 2.27 K | 2.56 K |
+| temperature_error_stretch (2 K) | same | missed, 2.05 K | missed, 2.27 K | missed, 2.56 K |
+| model_agreement (1 LSB) | model.code_t_diff_lsb, with code_t_diff_cycles | 0 (165, 165, -0.07 cycles) | 0 (236, 236, +0.02 cycles) | 0 (108, 108, -0.15 cycles) |
+| logic_reset, logic_bench (0) | logic.reset_unknowns, logic.failures (28 cases) | 0, 0 | | |
+| flow_setup_slack, flow_hold_slack (0 ns) | flow, slow and fast libraries, 5 % derate | 1.460 ns, 0.131 ns | | |
+| flow_route (0) | flow.route_violations | 0 | | |
+
+signoff/mirror.toml ended SIGNOFF PASS. In signoff/pvtmon.toml all 18 row items passed. Its fault check was still running when this README was written, so the verdicts of signoff/pvtmon.toml and signoff/replica_core.toml are not recorded here. By then code_f_no_reset and opamp_ptat_zero_resistor had ended caught, core_fourth_role_on_startup_sense had moved model_agreement to 20 LSB at tt (code_t_diff_cycles -20.2), and 28 of the 39 model runs of ramp_reset_switch_long had started, every finished sample reading temp_error_c between 6.5 and 7.8 K. `signoff run --release` was not tried on this commit.
+
+The temperature error of each of the 12 samples lies between 1.45 and 1.97 K at tt, 1.19 and 1.92 K at ss_cold and 1.74 and 2.37 K at ff_hot. Half a count of the reading is 1.4 K at 100 C at tt and 1.7 K at ff_hot, so quantization takes most of it. The highest code at -20 C over the samples at ss_cold is 242, against overflow at 255. The model's trim finds the unquantized code at 27 C within 0.005 count in the plain runs, and the release block run gives 1.5 to 2.5 fC of charge lost at release.
+
+Codes of one frame in run E, against the count expected from the sense current at the end of each settle (the temperature current averaged over two chop periods) and the corner's ramp capacitance:
+
+| Corner | C_ramp | N: current, code, expected | P: current, code, expected | T: current, code, expected |
+|---|---|---|---|---|
+| tt | 3.004 pF | 1.469 uA, 123, 122.7 | 1.465 uA, 124, 123.0 | 1.103 uA, 165, 163.5 |
+| ss_cold | 3.303 pF | 1.339 uA, 149, 148.0 | 0.927 uA, 216, 213.7 | 0.846 uA, 236, 234.3 |
+| ff_hot | 2.705 pF | 1.468 uA, 111, 110.6 | 2.199 uA, 74, 73.8 | 1.516 uA, 108, 107.0 |
+
+The temperature current carries the chop's switching spikes, 84 to 103 % of its mean peak to peak over the settle (channel.chop_ripple_t_pct), which the ramp integrates. On the 1 us supply ramp gp comes within 3 mV of VDD - VREF 11.1 us (tt), 11.9 us (ss_cold) and 11.0 us (ff_hot) after VDD crosses 1.14 V, and 14.2 us at ss_cold on the 10 us ramp, which sets the 20 us reset wait above. The flow reports 885 uW for the sequencer at 100 MHz with the typical library and 10 % input activity, beside 60.6 uA for the analog channel at tt.
+
+Outside CI, `make ptatmm` at c9b49ad's circuit gives the PTAT loop's offset, as the mean of the four chop states, -0.018 mV mean and 0.096 mV sigma over 30 samples at tt, and the temperature sink's I(100 C)/I(27 C) a sigma of 0.000514. With the chop lines running, the sink current averaged over whole chop periods sits 0.0024 % above the mean of the static chop states at tt, with 0.64 uA peak to peak of switching spikes on the sink and 0.82 mV on vg. Force mode with the temperature channel selected gives code_f 162 and 113 with 0.02 and 0.5 uA forced at tt, 0.90 and 0.47 % above C_ramp VREF f_clk / (I_T + I_forced), the same offset as the normal conversion (`make forcechannel` and `make ptatchop` on the circuit of run E).
+
+Run F is the CI run of commit 42800a4 on a clean clone on 2026-12-26, with the frame benches at a reltol of 1e-3. Its spec check took 3164 s and ended with an error: the model run of ff_hot sample 11 stopped on sweeps with different temperature grids (doc/notes/model-sweep-grids.md), so temperature_error had 35 of its 36 values. Its table of rows gave the same worst, least and greatest figures as run E to the digits shown there, except the conversion error at tt, 0.94 % against 0.93 % (err_t_pct 0.940 against 0.934 % after the change of reltol). The run was stopped in its fault check.
