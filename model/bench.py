@@ -82,8 +82,10 @@ def transistor_conversion(run_dir, header, netlist):
     except BlockRunError as error:
         # A temperature conversion that runs out of counts has no comparator edge to time
         log = overflowed_frame((run_dir / "transistor_frame.log").read_text(errors="replace"), error)
-        return int(read_echo(log, "code_t", 1)[0]), None, read_echo(log, "i_t_ua", 1)[0]
-    return int(read_echo(log, "code_t", 1)[0]), read_echo(log, "cycles_t", 1)[0], read_echo(log, "i_t_ua", 1)[0]
+        cycles = None
+    else:
+        cycles = read_echo(log, "cycles_t", 1)[0]
+    return int(read_echo(log, "code_t", 1)[0]), cycles, read_echo(log, "i_t_ua", 1)[0]
 
 
 def overflowed_frame(log, error):
