@@ -293,3 +293,8 @@ The first complete channel met every transistor, logic and flow row but the temp
      - moderate
      - 8 and 64 instances. ovf and code 255 at the end of the count, in normal and in force mode.
      - model bench at ss_cold (code_t_m20), logic bench overflow cases.
+   * - D6
+     - Between the ramp decades the core starts up in up to 10.4 us, since x can rise while va is still short of its working level.
+     - serious
+     - Not mended yet (doc/notes/ptat_core-startup-between-decades.md).
+     - pending (``startup_ramps``).

@@ -63,7 +63,7 @@ A production tester calibrates the scale at wafer sort through the test pin. It 
 
 Each conversion selects its channel and holds ramp_rst and az high for 400 cycles, so that isense settles and the comparator stores its offset. The sequencer then drops az, waits at least 4 cycles until a chop period starts, and releases the ramp on that falling clock edge, so the count rounds rather than truncates and the ramp integrates whole chop periods. The chop state steps through 00, 01, 11 and 10 every 4 cycles and never stops outside reset. It rotates the PTAT core's sources, exchanges its fold and the loop op-amp's load, so their threshold mismatch cancels in the temperature current. The count stops at the synchronized comparator edge or at 255, and a fixed count of 2 cycles (synchronizer latency and the comparator's mean delay) is subtracted. While idle, sel_t stays high so that the mirror's gate line stays charged.
 
-In force mode (mode 1) tb_force closes at once. With read_sel 3 no channel is selected, and with read_sel 0 to 2 that channel's sense current adds to the forced current, which is how the trim runs. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF) before asserting start; the result appears in code_f. From a pin resting at 0 V the force-mode current comes within 0.05 % of its final value, one step of the calibration search, 8.4 to 10.1 us after force mode is set with 15 pF, 35 to 40 us with 50 pF and 72 to 81 us with 100 pF, counting the 4 us settle of the conversion (`make pinwait`, benches/pin_wait.sp at ss_cold and ff_hot on 2026-12-25). In read mode (mode 2) the channel given by read_sel is selected and tb_force is closed. Hold atest at VDD, so that the mirror is off and the pin supplies the sense current, and measure that current. The first reading after entering read mode must wait at least 5 us while the mirror's gate line turns off (0.1 % at 4 us at tt); a change of read_sel then needs about 1.5 us. Mode 3 connects the ramp to atest with the ramp released, for reading the mirror's copy at 0.3 V. After any test mode the sequencer keeps sel_t high and ignores start for 1000 cycles, so that the first frame starts with a charged gate line. After power-up, hold rst_n low for at least 20 us after VDD crosses 1.14 V, then wait 1000 cycles with sel_t high before the first start. The PTAT core settles within 4.5 us and gp within 3 mV of VDD - VREF within 14.1 us at the worst corner and ramp (startup bench, see Results), and the sequencer has no count of its own after reset because reset may end before the supply is up.
+In force mode (mode 1) tb_force closes at once. With read_sel 3 no channel is selected, and with read_sel 0 to 2 that channel's sense current adds to the forced current, which is how the trim runs. Sink 1 uA from atest and wait at least 1 us for each pF on the pin (100 us for 100 pF) before asserting start; the result appears in code_f. From a pin resting at 0 V the force-mode current comes within 0.05 % of its final value, one step of the calibration search, 8.4 to 10.1 us after force mode is set with 15 pF, 35 to 40 us with 50 pF and 72 to 81 us with 100 pF, counting the 4 us settle of the conversion (`make pinwait`, benches/pin_wait.sp at ss_cold and ff_hot on 2026-12-25). In read mode (mode 2) the channel given by read_sel is selected and tb_force is closed. Hold atest at VDD, so that the mirror is off and the pin supplies the sense current, and measure that current. The first reading after entering read mode must wait at least 5 us while the mirror's gate line turns off (0.1 % at 4 us at tt); a change of read_sel then needs about 1.5 us. Mode 3 connects the ramp to atest with the ramp released, for reading the mirror's copy at 0.3 V. After any test mode the sequencer keeps sel_t high and ignores start for 1000 cycles, so that the first frame starts with a charged gate line. After power-up, hold rst_n low for at least 20 us after VDD crosses 1.14 V, then wait 1000 cycles with sel_t high before the first start. On the supply ramps of the locked start-up row (1 us, 10 us, 100 us and 1 ms) the PTAT core current comes within 1 % of its final value 4.6 us after VDD crosses 1.14 V at the worst corner, and gp within 3 mV of VDD - VREF within 14.2 us (startup bench, see Results). Between those ramps the core can take up to 10.4 us (ss_cold on a 5.5 us ramp), which the 20 us reset covers; that row is not met yet (signoff/pending, startup_ramps). The sequencer has no count of its own after reset because reset may end before the supply is up.
 
 A start while busy is ignored. A change of mode while a frame runs, or of read_sel during a force-mode conversion, aborts it: valid stays low, the codes keep the last complete frame, and the 1000-cycle hold-off starts. code_n, code_p, code_t and ovf are written together with valid at the end of the T conversion.
 
@@ -99,6 +99,8 @@ Run G is the CI run (.ci/run) of commit add46d0 on a clean clone with an empty H
 | flow_route (0) | flow.route_violations | 0 | | |
 
 signoff/mirror.toml and signoff/replica_core.toml ended SIGNOFF PASS. In signoff/pvtmon.toml all 18 row items passed, and the fault check ended FAIL after 1258 s: code_f_no_reset and opamp_ptat_zero_resistor were caught, but core_fourth_role_on_startup_sense was not counted as caught. Under that fault the transistor frame at tt read code_t 20 cycles from the model's, while at ss_cold its temperature conversion overflowed (code_t 255, with 0.75 uA instead of 0.85 uA) and had no comparator edge to time, so the model bench stopped there and signoff counted model_agreement as not measured rather than failed. ramp_reset_switch_long is planted only at a release (signoff/pending, ramp_fault_release_only). So run G ended with `make test` failing, and no commit of this README has a green CI run yet. After run G the model reads an overflowed transistor frame as code_t 255 and prints no code_t_diff_cycles for it (model/bench.py, doc/notes/model-frame-overflow.md); that change was checked by running the model on a copy with the fault planted, not by a further CI run. `signoff run --release` was not tried on this commit.
+
+The project's own row startup_ramps (5 us, 25 supply ramps from 1.5 us to 0.5 ms) was added after run G. On 2026-12-27 `signoff sim signoff/pvtmon.toml startup --corner tt,ss_cold,ff_hot --samples 0` on the same circuit gave 9 of its 75 runs over 5 us, the worst 7.66 us at tt (13 us ramp), 10.40 us at ss_cold (5.5 us ramp) and 5.09 us at ff_hot (37 us ramp). The row stands in signoff/pending, and doc/notes/ptat_core-startup-between-decades.md holds the cause and the attempts.
 
 The temperature error of each of the 12 samples lies between 1.45 and 1.97 K at tt, 1.19 and 1.92 K at ss_cold and 1.74 and 2.37 K at ff_hot. Half a count of the reading is 1.4 K at 100 C at tt and 1.7 K at ff_hot, so quantization takes most of it. The highest code at -20 C over the samples at ss_cold is 242, against overflow at 255. The model's trim finds the unquantized code at 27 C within 0.005 count in the plain runs, and the release block run gives 1.5 to 2.5 fC of charge lost at release. The model at the kit's process corners at 27 C and at six crossings of the ranges is in doc/model_records.md: 1.19 to 1.94 K in plain runs, and code_t within 1 LSB of the transistor frame everywhere, with code_t_diff_cycles at most 0.21 cycles.
 

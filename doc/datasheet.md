@@ -87,13 +87,13 @@ code_t against die temperature at the three corners, from the model with the par
 | Frame of N, P and T | about 15 to 20 us |
 | Hold-off after any test mode, start ignored and sel_t high | 1000 cycles |
 | rst_n low after VDD crosses 1.14 V | at least 20 us |
-| PTAT core settled after VDD crosses 1.14 V | 4.6 us at the worst corner and ramp |
+| PTAT core current within 1 % of its final value after VDD crosses 1.14 V | 4.6 us at the worst corner on ramps of 1 us, 10 us, 100 us and 1 ms; up to 10.4 us between them (not met) |
 
 A frame starts on start in mode 0 and ends with valid high. code_n, code_p, code_t and ovf are written together with valid when the T conversion ends, so the codes always come from one complete frame. A start while busy is ignored. A change of mode while busy aborts the frame: valid stays low, the codes keep the last complete frame, and the 1000-cycle hold-off starts.
 
 ![start-up](datasheet/startup.png)
 
-PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, read from run G's own run folders by `python3 scripts/datasheet_curves.py --from`). In run G the core settles 3.36, 3.10 and 4.12 us after the crossing on the 1 us ramp at tt, ss_cold and ff_hot, and 4.58 us at tt on the 10 us ramp, and gp comes within 3 mV of VDD - VREF after 11.1, 11.9 and 11.0 us, and 14.2 us at ss_cold on the 10 us ramp.
+PTAT core current and gp after VDD crosses 1.14 V for 1 us and 1 ms supply ramps (startup bench, read from run G's own run folders by `python3 scripts/datasheet_curves.py --from`). In run G the core settles 3.36, 3.10 and 4.12 us after the crossing on the 1 us ramp at tt, ss_cold and ff_hot, and 4.58 us at tt on the 10 us ramp, and gp comes within 3 mV of VDD - VREF after 11.1, 11.9 and 11.0 us, and 14.2 us at ss_cold on the 10 us ramp. On ramps between those decades the core takes longer: 7.66 us at tt on a 13 us ramp, 10.40 us at ss_cold on a 5.5 us ramp and 5.09 us at ff_hot on a 37 us ramp (`signoff sim signoff/pvtmon.toml startup` on 2026-12-27, not part of run G), against 5 us.
 
 ## Performance
 
@@ -107,7 +107,7 @@ Figures from run G, the CI run (.ci/run) of commit add46d0 on a clean clone with
 | Supply sensitivity (0.02) | 0.0109 | 0.0120 | 0.0077 | transistors |
 | Ripple shift, worst channel (0.5 %) | 0.25 % | 0.48 % | 0.19 % | transistors |
 | Test-mode code at 1 uA (3 %) | 0.97 % | 0.90 % | 1.04 % | transistors |
-| Start-up, worst supply ramp (5 us) | 4.58 us | 3.10 us | 4.12 us | transistors |
+| Start-up, worst of the 1 us, 10 us, 100 us and 1 ms ramps (5 us) | 4.58 us | 3.10 us | 4.12 us | transistors |
 | Phase margin, every loop (55 deg) | 73.6 deg | 70.1 deg | 77.8 deg | transistors |
 | Gain margin, every loop (10 dB) | 12.5 dB | 12.5 dB | 12.4 dB | transistors |
 | Temperature error after trim, 12 samples (3 K, mean + 3 sigma) | 2.05 K | 2.27 K | 2.56 K | model |
