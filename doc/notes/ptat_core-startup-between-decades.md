@@ -25,11 +25,11 @@ Three effects were found in the waveforms of a copy of the bench that saves the 
 | Change | Result (start-up time, worst ramp) | Why it was not kept |
 |---|---|---|
 | End of the precharge delayed by about 1.5 us (XMPXC 0.15/16 um and 0.3 pF on xc) | tt 4.83 us, ss_cold 7.31 us (7 us ramp) | the band moved to the 6.5 and 7 us ramps at ss_cold |
-| A copy of the follower current (XMFS, 1/1 um, gate pr, source va) taken from xs, so that x waits while the follower charges va | tt 3.30 us, ss_cold 8.15 us (6.5 us ramp) | at ff_hot the follower holds va above its working level, and x never rose, with the core 23 % high on the 1 to 5 us ramps |
-| The same with XMFS 0.3/1 um, or with XMNPD 3/1 um to lower the precharge | ss_cold 9.99 us, and 7.21 us | ss_cold worse |
-| XMFA 12 and 24 um wide, so that va needs less supply | ss_cold 6.74 us (8 us ramp), 8.24 us (12 us ramp) | the band moved to longer ramps |
+| A copy of the follower current (XMFS, 1/1 um, gate pr, source va) taken from xs, so that x waits while the follower charges va | tt 2.86 us, ss_cold 8.15 us (6.5 us ramp) | at ff_hot the follower holds va above its working level, and x never rose, with the core 23 % high on the 1 to 5.8 us ramps |
+| The same with XMFS 0.3/1 um, or with XMNPD 3/1 um to lower the precharge | ss_cold 9.99 us, and 9.62 us (both on the 5.8 us ramp) | ss_cold worse |
+| XMFA 12 and 24 um wide, so that va needs less supply, with XCS below | ss_cold 6.74 us (8 us ramp), 8.24 us (12 us ramp) | the band moved to longer ramps |
 | XMFB 0.15/8 um, so that vb lags further | tt 6.43 us, ss_cold 8.92 us | worse at every corner |
-| A hold on x until Q1 carries half the core current, with a 0.26 pF capacitor from out1 to ground | every ramp at the three corners within 4.42 us (ff_hot on the 1 us ramp), ss_cold within 3.29 us and tt within 3.80 us; the ramp error at ff_hot fell to +0.4 % and -0.6 % | see below |
+| A hold on x until Q1 carries half the core current, with a 0.26 pF capacitor from out1 to ground | every ramp that ran to its end within 4.42 us (ff_hot on the 1 us ramp), ss_cold within 3.29 us and tt within 3.79 us; the ramp error at ff_hot fell to +0.4 % and -0.6 % | see below |
 
 The hold, the last attempt, was:
 
