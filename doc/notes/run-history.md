@@ -87,3 +87,5 @@ The temperature current carries the chop's switching spikes, 84 to 103 % of its 
 Outside CI, `make ptatmm` at c9b49ad's circuit gives the PTAT loop's offset, as the mean of the four chop states, -0.018 mV mean and 0.096 mV sigma over 30 samples at tt, and the temperature sink's I(100 C)/I(27 C) a sigma of 0.000514. With the chop lines running, the sink current averaged over whole chop periods sits 0.0024 % above the mean of the static chop states at tt, with 0.64 uA peak to peak of switching spikes on the sink and 0.82 mV on vg. Force mode with the temperature channel selected gives code_f 162 and 113 with 0.02 and 0.5 uA forced at tt, 0.90 and 0.47 % above C_ramp VREF f_clk / (I_T + I_forced), the same offset as the normal conversion (`make forcechannel` and `make ptatchop` on the circuit of run E).
 
 Run F is the CI run of commit 42800a4 on a clean clone on 2026-12-26, with the frame benches at a reltol of 1e-3. Its spec check took 3164 s and ended with an error: the model run of ff_hot sample 11 stopped on sweeps with different temperature grids (doc/notes/model-sweep-grids.md), so temperature_error had 35 of its 36 values. Its table of rows gave the same worst, least and greatest figures as run E to the digits shown there, except the conversion error at tt, 0.94 % against 0.93 % (err_t_pct 0.940 against 0.934 % after the change of reltol). The run was stopped in its fault check.
+
+Run H is the CI run of commit 5198beb on a clean clone on 2026-12-27, made in /tmp/ciH/main with an empty HOME. Its spec check took 3465 s. Every row but two passed. startup_ramps failed as listed in signoff/pending (10.40 us at ss_cold on the 5.5 us ramp, 9 of 75 runs outside). model_agreement gave no value at any corner, because the model wrote the clone's path into the transistor frame's d_cosim line, ngspice lowercased it to /tmp/cih, and the frame ran without its sequencer (signoff/pending, model_path_case). The fault check had not ended when this was written, so run H gives no figure for the README.
