@@ -5,6 +5,7 @@ import json
 import math
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -75,7 +76,13 @@ def transistor_conversion(run_dir, header, netlist):
     body = body.replace(".include $ROOT/ip/replica.spice", f".include {replica}")
     if "$ROOT/ip/replica.spice" in body or f".include {replica}" not in body:
         raise BlockRunError("the channel bench no longer includes the replica parent as expected")
-    body = body.replace("$ROOT", str(ROOT))
+    # ngspice lowercases the d_cosim line, so the sequencer is copied into the run folder and
+    # named there, as signoff does for its own runs of this deck
+    sequencer = "$ROOT/build/rtl/pvtmon_cosim.vvp"
+    if sequencer not in body:
+        raise BlockRunError("the channel bench no longer names the sequencer as expected")
+    shutil.copyfile(ROOT / "build" / "rtl" / "pvtmon_cosim.vvp", Path(run_dir) / "pvtmon_cosim.vvp")
+    body = body.replace(sequencer, "./pvtmon_cosim.vvp").replace("$ROOT", str(ROOT))
     deck = f"{title}\n.include {header}\n.include {netlist}\n{body}"
     try:
         log = run(run_dir, "transistor_frame", deck)

@@ -88,4 +88,4 @@ Outside CI, `make ptatmm` at c9b49ad's circuit gives the PTAT loop's offset, as 
 
 Run F is the CI run of commit 42800a4 on a clean clone on 2026-12-26, with the frame benches at a reltol of 1e-3. Its spec check took 3164 s and ended with an error: the model run of ff_hot sample 11 stopped on sweeps with different temperature grids (doc/notes/model-sweep-grids.md), so temperature_error had 35 of its 36 values. Its table of rows gave the same worst, least and greatest figures as run E to the digits shown there, except the conversion error at tt, 0.94 % against 0.93 % (err_t_pct 0.940 against 0.934 % after the change of reltol). The run was stopped in its fault check.
 
-Run H is the CI run of commit 5198beb on a clean clone on 2026-12-27, made in /tmp/ciH/main with an empty HOME. Its spec check took 3465 s. Every row but two passed. startup_ramps failed as listed in signoff/pending (10.40 us at ss_cold on the 5.5 us ramp, 9 of 75 runs outside). model_agreement gave no value at any corner, because the model wrote the clone's path into the transistor frame's d_cosim line, ngspice lowercased it to /tmp/cih, and the frame ran without its sequencer (signoff/pending, model_path_case). The fault check caught code_f_no_reset and opamp_ptat_zero_resistor. The run of core_fourth_role_on_startup_sense was ended from outside by a process kill during this session (signoff reported exit 143), so it gave no verdict. mirror and replica_core ended SIGNOFF PASS, pvtmon SIGNOFF FAIL, and the run took 70 min 55 s and exited with 2, so run H gives no figure for the README.
+Run H is the CI run of commit 5198beb on a clean clone on 2026-12-27, made in /tmp/ciH/main with an empty HOME. Its spec check took 3465 s. Every row but two passed. startup_ramps failed as listed in signoff/pending (10.40 us at ss_cold on the 5.5 us ramp, 9 of 75 runs outside). model_agreement gave no value at any corner, because the model wrote the clone's path into the transistor frame's d_cosim line, ngspice lowercased it to /tmp/cih, and the frame ran without its sequencer. The model now copies the sequencer into its run folder and names it there, as signoff does; from a folder with capital letters (/tmp/su/CapT/Main) `signoff sim signoff/pvtmon.toml model --corner tt --samples 0` then gave model_agreement 0 LSB (code_t_diff_cycles -0.065) and temp_error_c 1.42 K. The fault check caught code_f_no_reset and opamp_ptat_zero_resistor. The run of core_fourth_role_on_startup_sense was ended from outside by a process kill during this session (signoff reported exit 143), so it gave no verdict. mirror and replica_core ended SIGNOFF PASS, pvtmon SIGNOFF FAIL, and the run took 70 min 55 s and exited with 2, so run H gives no figure for the README.
