@@ -100,7 +100,7 @@ Run G is the CI run (.ci/run) of commit add46d0 on a clean clone with an empty H
 
 signoff/mirror.toml and signoff/replica_core.toml ended SIGNOFF PASS. In signoff/pvtmon.toml all 18 row items passed, and the fault check ended FAIL after 1258 s: code_f_no_reset and opamp_ptat_zero_resistor were caught, but core_fourth_role_on_startup_sense was not counted as caught. Under that fault the transistor frame at tt read code_t 20 cycles from the model's, while at ss_cold its temperature conversion overflowed (code_t 255, with 0.75 uA instead of 0.85 uA) and had no comparator edge to time, so the model bench stopped there and signoff counted model_agreement as not measured rather than failed. ramp_reset_switch_long is planted only at a release (signoff/pending, ramp_fault_release_only). So run G ended with `make test` failing, and no commit of this README has a green CI run yet. After run G the model reads an overflowed transistor frame as code_t 255 and prints no code_t_diff_cycles for it (model/bench.py, doc/notes/model-frame-overflow.md); that change was checked by running the model on a copy with the fault planted, not by a further CI run. `signoff run --release` was not tried on this commit.
 
-The project's own row startup_ramps (5 us, 25 supply ramps from 1.5 us to 0.5 ms) was added after run G. On 2026-12-27 `signoff sim signoff/pvtmon.toml startup --corner tt,ss_cold,ff_hot --samples 0` on the same circuit gave 9 of its 75 runs over 5 us, the worst 7.66 us at tt (13 us ramp), 10.40 us at ss_cold (5.5 us ramp) and 5.09 us at ff_hot (37 us ramp). The row stands in signoff/pending, and doc/notes/ptat_core-startup-between-decades.md holds the cause and the attempts.
+The project's own row startup_ramps (5 us, 25 supply ramps from 1.5 us to 0.5 ms) was added after run G. On 2026-12-27 `signoff sim signoff/pvtmon.toml startup --corner tt,ss_cold,ff_hot --samples 0` at commit 5198beb, whose circuit is run G's, gave 9 of its 75 runs over 5 us, the worst 7.66 us at tt (13 us ramp), 10.40 us at ss_cold (5.5 us ramp) and 5.09 us at ff_hot (37 us ramp). The row stands in signoff/pending, and doc/notes/ptat_core-startup-between-decades.md holds the cause and the attempts.
 
 The temperature error of each of the 12 samples lies between 1.45 and 1.97 K at tt, 1.19 and 1.92 K at ss_cold and 1.74 and 2.37 K at ff_hot. Half a count of the reading is 1.4 K at 100 C at tt and 1.7 K at ff_hot, so quantization takes most of it. The highest code at -20 C over the samples at ss_cold is 242, against overflow at 255. The model's trim finds the unquantized code at 27 C within 0.005 count in the plain runs, and the release block run gives 1.5 to 2.5 fC of charge lost at release. The model at the kit's process corners at 27 C and at six crossings of the ranges is in doc/model_records.md: 1.19 to 1.94 K in plain runs, and code_t within 1 LSB of the transistor frame everywhere, with code_t_diff_cycles at most 0.21 cycles.
 
